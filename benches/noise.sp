@@ -1,0 +1,20 @@
+* noise: noise figure from .noise over 3.1-10.6 GHz. The 50 ohm source and load resistors are
+* noisy=0, so F = 1 + inoise^2 / (4 k 290 K 50 ohm) whatever the corner's temperature;
+* 60 fF pads, the corner's supply, 100 uA bias from VDD. Figures: benches/rfmeas.py noise.
+.include ../ip/ind_q10.sp
+.include ../ip/lna.sp
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 100u
+vs src 0 dc 0 ac 1
+rs src p1 50 noisy=0
+rl p2 0 50 noisy=0
+cpadi p1 0 60f
+cpado p2 0 60f
+xdut p1 p2 vdd 0 ibias lna
+.control
+set num_threads=1
+noise v(p2) vs lin 76 3.1e9 10.6e9 1
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,33 @@
+* p1db: input 1 dB compression point at 6 GHz, from a short transient power sweep. A 6 GHz tone
+* from a 50 ohm source (60 fF pad) into the amplifier, RFOUT into 50 ohm (60 fF pad), the
+* corner's supply, 100 uA bias from VDD. Each drive starts from the operating point and runs
+* 4 ns; benches/rfmeas.py p1db takes the tone over the last 12 periods (2-4 ns), the gain at each
+* drive, the 1 dB point, and M3's lowest drain current at the drive nearest that point.
+.include ../ip/ind_q10.sp
+.include ../ip/lna.sp
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 100u
+vs src 0 dc 0 sin(0 1m 6e9)
+rs src p1 50
+rl p2 0 50
+cpadi p1 0 60f
+cpado p2 0 60f
+xdut p1 p2 vdd 0 ibias lna
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames=0
+shell rm -f p1db.txt
+save v(p2) @n.xdut.xcore.xsf.xm3.nsg13_lv_nmos[ids]
+foreach pin -36 -34 -32 -30 -28 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0
+  setplot const
+  let a = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
+  alter @vs[sin] = [ 0 $&a 6e9 ]
+  tran 2p 4n 0 2p
+  wrdata p1db_{$pin}.txt v(p2) @n.xdut.xcore.xsf.xm3.nsg13_lv_nmos[ids]
+  echo $pin p1db_{$pin}.txt 2e-9 >> p1db.txt
+  destroy all
+  setplot const
+end
+.endc
+.end

@@ -1,0 +1,18 @@
+* psr: supply-to-output gain into 50 ohm, |v(RFOUT)/v(VDD)|, 1 MHz to 10.6 GHz. The input is
+* terminated in 50 ohm with its 60 fF pad; the 100 uA bias source is fed from VDD as in every
+* bench. Figures: benches/rfmeas.py psr (the worst value and its frequency).
+.include ../ip/ind_q10.sp
+.include ../ip/lna.sp
+vdd vdd 0 dc {vdd} ac 1
+ibias vdd ibias dc 100u
+rs p1 0 50
+rl p2 0 50
+cpadi p1 0 60f
+cpado p2 0 60f
+xdut p1 p2 vdd 0 ibias lna
+.control
+set num_threads=1
+ac dec 40 1e6 10.6e9
+wrdata psr.txt mag(v(p2)/v(vdd))
+.endc
+.end
