@@ -1,12 +1,13 @@
 # watchband-lna
 #   make sim       the main job at the typical corner: the function bench (power-up, 6 GHz tone)
-#   make test      unit tests of the measurement code, then the whole sign-off run, then the
-#                  list of what is not met yet (signoff/pending)
+#   make test      unit tests of the measurement code, then the list of what is not met or
+#                  built yet (signoff/pending), then `signoff run` whole on each configuration
 #   make bench B=sp [C=tt]   one bench at one corner while designing
+#   make results   rewrite the README's results table from the last sign-off run
 PYTHON ?= python3
 C ?= tt
 
-.PHONY: test unit signoff sim bench clean
+.PHONY: test unit signoff sim bench results clean
 
 test: unit signoff
 
@@ -26,6 +27,9 @@ sim:
 
 bench:
 	signoff sim signoff/lna.toml $(B) --corner $(C)
+
+results:
+	$(PYTHON) docs/results.py build/signoff/lna/spec/values.csv README.md
 
 clean:
 	rm -rf build

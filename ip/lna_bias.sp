@@ -8,33 +8,34 @@
 *        VDD VSS
 *
 * Structure: XMREF (l = 2 um NMOS diode) -> XMNP -> PMOS diode XMPD -> PMOS copies that feed
-* one diode-connected copy per stage device. Every copy is held at the VDS of the device it
-* biases, so each mirror ratio is a plain width ratio:
-*   - VB2: M2 copy XM2R at 100 uA; R_2R drops (VGS2 - VDS2) so XM2R sits at M2's VDS (0.68 V).
-*   - VB4: M4 copy XM4R at 50 uA; R_4R drops (VGS4 - VDS4) so XM4R sits at M4's VDS (0.40 V).
-*   - VG1: replica XMR = M1/20 (nrep = M1's fingers / 20, same finger width and length) with
-*          rrep = 20 (R_s + R_Ls) in its source, at I1/20 = 100 uA; its VDS (= VGS1) is close to
-*          M1's 0.5-0.6 V.
-*   - VB3: two diodes (an M3-like l = 0.13 um device over an l = 0.5 um device) fed from VDD by
-*          rppd, so G3 - VGS3 (the follower's source, M4's VDS) tracks VGS over corners. With
-*          lna_sf's M3 (50 x 2 um, VGS3 ~0.65 V at 3 mA) G3 sits near 1.04 V, not 0.9 V.
-*          If M3 changes: XM3A width = (M3 width) x 21 uA / I3.
+* one diode-connected copy per stage device. Every copy is held near the VDS of the device it
+* biases, so each mirror ratio is a width ratio:
+*   - VG1: replica XMR = one of M1's 20 units (w = 5 um, 2 fingers, l = 0.13 um) at I1/20 =
+*          125 uA, with 20 (R_s + R_Ls) = 389 ohm in its source, so VG1 = VGS1 + SRC1; R_1R
+*          holds its drain near M1's VDS (about 0.45 V). I1 = 2.5 mA.
+*   - VB2: M2 copy XM2R at 100 uA; R_2R drops about VGS2 - VDS2, so XM2R sits near M2's VDS.
+*          I2 = 4.0 mA.
+*   - VB4: M4 copy XM4R at 50 uA; R_4R drops VGS4 - VDS4, so XM4R sits near M4's VDS (about
+*          0.35 V). I4 = I3 = 5.0 mA.
+*   - VB3: two diodes (an M3-like l = 0.13 um device at M3's current density, over an l = 0.5 um
+*          device) fed from VDD by rppd, so G3 - VGS3 (the follower's source, M4's VDS) tracks
+*          the lower diode's VGS over corners; G3 sits near 1.05 V at tt (not the 0.9 V first
+*          planned: M3's bulk is at VSS).
 * Every output is low-passed by 2 kohm rppd + 5 pF cap_cmim (corner about 16 MHz). No
 * output carries DC current, so the filters drop no DC voltage. There is no self-biased loop,
-* so there is no start-up state.
+* so there is no start-up state; the bias settles within about 0.3 us of the supply edge.
 *
-* Scaling rules (for the integrator):
-*   nrep = (M1 fingers)/20, finger width wrep = M1's finger width; XMR's l = M1's l (0.13 um).
-*   rrep = 20 x (R_s + R_Ls); XRR's length follows from rrep (rppd 260 ohm/sq, 35 ohm.um/w
-*          per end, weff = w + 6 nm); round it to the layout grid when drawing.
-*   If M2 changes: XM2R width = (M2 width) x 100 uA / I2, corrected for the narrow-width
-*          effect (1.04 um copies 12 x 2 um at a ratio of 25 here), and
-*          R_2R = (VGS2 - VDS2) / 100 uA.
-*   If M4 changes: XM4R width = (M4 width) x 50 uA / I4 (2.24 um copies 24 x 5 um at 60), and
-*          R_4R = (VGS4 - VDS4) / 50 uA.
+* Scaling rules:
+*   M1 (N units): XMR stays one unit; XMPR = I1/20; XRR = 20 (R_s + R_Ls), rppd 260 ohm/sq
+*          plus 35 ohm.um/w per end, weff = w + 6 nm.
+*   M2: XM2R width = (M2 width) x 100 uA / I2, corrected for the narrow-width effect (set in
+*          simulation: 0.76 um copies 14 x 2 um at 4.0 mA); R_2R = (VGS2 - VDS2) / 100 uA.
+*   M4: XM4R width = (M4 width) x 50 uA / I4, same l (2.24 um copies 40 x 5 um at 5 mA, set in
+*          simulation); R_4R = (VGS4 - VDS4) / 50 uA.
+*   M3: XM3A width = (M3 width) x 21 uA / I3.
 * Matched devices are separate instances (m= would share one mismatch draw).
-* Currents at tt, 27 C, 1.2 V: reference 100 uA (external); XMPD 50, XMPR 101, XMP2 99,
-* XMP4 51, XRB3 21 uA: 0.32 mA of bias.
+* Currents at tt, 27 C, 1.2 V: reference 100 uA (external); XMPD 50, XMPR 125, XMP2 100,
+* XMP4 50, XRB3 about 21 uA: about 0.35 mA of bias.
 
 .subckt lna_bias IBIAS VG1 VB2 VB3 VB4 VDD VSS
 
@@ -47,44 +48,48 @@ XMNP NPG IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 * PMOS diode, 50 uA: 10 x 5 um / 1 um, weak to moderate inversion (VDSAT ~0.14-0.17 V)
 * so the copies keep VSD - VDSAT >= 50 mV at ss, -40 C, 1.14 V
 XMPD NPG NPG VDD VDD sg13_lv_pmos w=50u l=1u ng=10
-* feed of the M1 replica: 20 fingers = 2 x XMPD, 100 uA = I1/20
-XMPR NG1I NPG VDD VDD sg13_lv_pmos w=100u l=1u ng=20
+* feed of the M1 replica: 20 fingers of 6.25 um, 125 uA = I1/20 (I1 = 2.5 mA)
+XMPR NG1I NPG VDD VDD sg13_lv_pmos w=125u l=1u ng=20
 * feed of the M2 copy: 20 fingers, 100 uA
 XMP2 NB2I NPG VDD VDD sg13_lv_pmos w=100u l=1u ng=20
 * feed of the M4 copy: 10 fingers, 50 uA
 XMP4 NB4I NPG VDD VDD sg13_lv_pmos w=50u l=1u ng=10
 
 * --- VG1: replica of M1 (M1/20), 20 (R_s + R_Ls) in its source ------------------------------
-* diode-connected: VG1 = I1/20 x rrep + VGS1 = SRC1 + VGS1 (60 mV + 0.56 V at tt)
-XMR NG1I NG1I NRS VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=1
-* 20 x (R_s + R_Ls) = 20 x (5.0 + 30.2) = 704 ohm: 100 uA x 704 ohm = 70 mV = SRC1;
-* l = (704 - 2 x 17.5 ohm heads) x 2.006 um / 260 ohm/sq = 5.16 um; 2 um wide for matching
-XRR NRS VSS VSS rppd w=2u l=5.16u b=0
+* diode-connected through R_1R: VG1 = I1/20 x rrep + VGS1 = SRC1 + VGS1 (49 mV + 0.6 V at tt);
+* one unit of M1 (w = 5 um, 2 fingers), 20 units in M1
+XMR NG1D NG1I NRS VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=1
+* R_1R, 1.27 kohm: 125 uA drops 0.16 V, so the replica's drain sits near M1's VDS (about
+* 0.45 V) rather than at its VGS; without it M1 ran 5 % below 20 x 125 uA
+XR1R NG1I NG1D VSS rppd w=0.5u l=2.2u b=0
+* 20 x (R_s + R_Ls) = 20 x (5.0 + 3.77 x 3.83) = 389 ohm: 125 uA x 389 ohm = 49 mV = SRC1;
+* l = (389 - 2 x 17.5 ohm heads) x 2.006 um / 260 ohm/sq = 2.73 um; 2 um wide for matching
+XRR NRS VSS VSS rppd w=2u l=2.73u b=0
 
 * --- VB2: copy of M2 at M2's VDS ------------------------------------------------------------
-* 1 finger of 1.04 um, l = 0.13 um at 100 uA copies M2 (12 x 2 um) at 2.5 mA; width set in
-* simulation at M2's VDS (narrow-width effect: the plain ratio 0.96 um gave +10 %)
-XM2R NB2D NB2I VSS VSS sg13_lv_nmos w=1.04u l=0.13u ng=1
-* R_2R ~1.3 kohm: 100 uA drops VGS2 - VDS2 = 0.81 - 0.68 V, so XM2R's drain sits at 0.69 V
+* 1 finger of 0.76 um, l = 0.13 um at 100 uA copies M2 (14 x 2 um) at 4.0 mA; width set in
+* simulation near M2's VDS (narrow-width effect: the plain ratio 0.70 um runs high)
+XM2R NB2D NB2I VSS VSS sg13_lv_nmos w=0.76u l=0.13u ng=1
+* R_2R ~1.3 kohm: 100 uA drops about VGS2 - VDS2 (0.13 V), so XM2R's drain sits near M2's VDS
 XR2R NB2I NB2D VSS rppd w=0.5u l=2.2u b=0
 
 * --- VB4: copy of M4 at M4's VDS ------------------------------------------------------------
-* 1 finger of 2.24 um, l = 0.5 um at 50 uA copies M4 (24 x 5 um) at 3.0 mA; width set in
-* simulation at M4's VDS
-XM4R NB4D NB4I VSS VSS sg13_lv_nmos w=2.24u l=0.5u ng=1
-* R_4R ~3.0 kohm: 50 uA drops VGS4 - VDS4 = 0.56 - 0.40 V, so XM4R's drain sits at 0.40 V
+* 1 finger of 2.24 um, l = 0.3 um at 50 uA copies M4 (40 x 5 um, l = 0.3 um) at 5.0 mA; width
+* set in simulation near M4's VDS
+XM4R NB4D NB4I VSS VSS sg13_lv_nmos w=2.24u l=0.3u ng=1
+* R_4R ~3.0 kohm: 50 uA drops about VGS4 - VDS4 (0.15 V), so XM4R's drain sits near M4's VDS
 XR4R NB4I NB4D VSS rppd w=0.5u l=5.7u b=0
 
 * --- VB3: diode stack for G3 ----------------------------------------------------------------
 * 7.9 kohm from VDD: 21 uA at tt (8 uA at ss, -40 C, 1.14 V); a resistor, not a PMOS copy,
 * because the stack top (1.07 V at ss, -40 C) leaves a PMOS feed no VSD at 1.14 V
 XRB3 VDD NB3I VSS rppd w=0.5u l=15u b=0
-* upper diode: 1 finger of 1 um, l = 0.13 um at 21 uA, near M3's density (3 mA in 50 x 2 um)
-* and with its source lifted like M3's, so its VGS tracks VGS3 (~0.65 V at tt)
-XM3A NB3I NB3I NB3M VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* lower diode: 4 um, l = 0.5 um like M4, ~0.39 V at 21 uA: sets S3 = VB3 - VGS3 (M4's VDS)
-* near 0.37 V at tt and >= 0.33 V at the corners run
-XM3B NB3M NB3M VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+* upper diode: 1 finger of 0.34 um, l = 0.13 um at 21 uA, M3's density (5 mA in 40 x 2 um)
+* and with its source lifted like M3's, so its VGS tracks VGS3 (~0.7 V at tt)
+XM3A NB3I NB3I NB3M VSS sg13_lv_nmos w=0.34u l=0.13u ng=1
+* lower diode: 2 um, l = 0.5 um, at 21 uA: sets S3 = VB3 - VGS3 (M4's VDS); 2 um (not 4 um)
+* lifts S3 so M4 keeps VDS - VDSAT >= 50 mV at ss_hot (52 mV) and ss_cold (76 mV)
+XM3B NB3M NB3M VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * --- output filters: 2 kohm rppd + 5.05 pF cap_cmim, corner ~16 MHz, tau 10 ns, so the bias
 * settles within about 0.3 us of power-up; at 3.1 GHz the cap is 10 ohm, so a copy's noise and
