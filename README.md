@@ -75,7 +75,8 @@ ripple than "about 10 dB of flat gain" suggests; S22 is -6.6 dB (ff_cold) to -8.
 This project needs `signoff`, its sign-off tool (installed on the machine, with ngspice 45 and
 the IHP SG13G2 kit under `PDK_ROOT`). Its last line is the verdict: only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means every failing item is on the pending list. `.ci/run` took
-WALLTIME on 8 cores for the run recorded here (goal: 30 minutes).
+295 s on 8 cores in a clean clone with an empty HOME, for the run recorded here (goal: 30
+minutes); it ends SIGNOFF OPEN, the model row being pending.
 
 ## Layout of the sources
 
