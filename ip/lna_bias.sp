@@ -3,7 +3,7 @@
 * Ports: IBIAS  100 uA sunk from an external reference; the pin sits at one VGS of XMREF
 *        VG1    gate of the common-gate M1 (lna_cg), from a replica of M1
 *        VB2    bias of the gain stage's M2 (reaches M2's gate through R_b2 in lna_cs)
-*        VB3    gate bias of the follower M3 (G3, through R_b3 in lna_sf), 1.04 V at tt
+*        VB3    gate bias of the follower M3 (G3, through R_b3 in lna_sf), 1.12 V at tt
 *        VB4    gate of the follower's sink M4 (lna_sf)
 *        VDD VSS
 *
@@ -17,10 +17,12 @@
 *          I2 = 4.0 mA.
 *   - VB4: M4 copy XM4R at 50 uA; R_4R drops VGS4 - VDS4, so XM4R sits near M4's VDS (about
 *          0.35 V). I4 = I3 = 5.0 mA.
-*   - VB3: two diodes (an M3-like l = 0.13 um device at M3's current density, over an l = 0.5 um
-*          device) fed from VDD by rppd, so G3 - VGS3 (the follower's source, M4's VDS) tracks
-*          the lower diode's VGS over corners; G3 sits near 1.05 V at tt (not the 0.9 V first
-*          planned: M3's bulk is at VSS).
+*   - VB3: two diodes (an M3-like l = 0.13 um device over an l = 0.5 um device) fed from VDD
+*          by rppd; G3 sits at 1.12 V at tt (not the 0.9 V first planned: M3's bulk is at VSS).
+*          The stack's top is within 30-130 mV of VDD, so its feed carries only 3-16 uA over
+*          the corners and the upper diode does not track VGS3 closely (0.70-0.72 V against
+*          0.75-0.83 V); M4 still keeps >= 50 mV of margin at the four corners (function
+*          bench). docs/failures.md, F8.
 * Every output is low-passed by 2 kohm rppd + 5 pF cap_cmim (corner about 16 MHz). No
 * output carries DC current, so the filters drop no DC voltage. There is no self-biased loop,
 * so there is no start-up state; the bias settles within about 0.3 us of the supply edge.
@@ -32,10 +34,10 @@
 *          simulation: 0.76 um copies 14 x 2 um at 4.0 mA); R_2R = (VGS2 - VDS2) / 100 uA.
 *   M4: XM4R width = (M4 width) x 50 uA / I4, same l (2.24 um copies 40 x 5 um at 5 mA, set in
 *          simulation); R_4R = (VGS4 - VDS4) / 50 uA.
-*   M3: XM3A width = (M3 width) x 21 uA / I3.
+*   M3: XM3A width about (M3 width) x I(XRB3) / I3.
 * Matched devices are separate instances (m= would share one mismatch draw).
 * Currents at tt, 27 C, 1.2 V: reference 100 uA (external); XMPD 50, XMPR 125, XMP2 100,
-* XMP4 50, XRB3 about 21 uA: about 0.35 mA of bias.
+* XMP4 50, XRB3 11 uA: about 0.34 mA of bias.
 
 .subckt lna_bias IBIAS VG1 VB2 VB3 VB4 VDD VSS
 
@@ -81,13 +83,13 @@ XM4R NB4D NB4I VSS VSS sg13_lv_nmos w=2.24u l=0.3u ng=1
 XR4R NB4I NB4D VSS rppd w=0.5u l=5.7u b=0
 
 * --- VB3: diode stack for G3 ----------------------------------------------------------------
-* 7.9 kohm from VDD: 21 uA at tt (8 uA at ss, -40 C, 1.14 V); a resistor, not a PMOS copy,
-* because the stack top (1.07 V at ss, -40 C) leaves a PMOS feed no VSD at 1.14 V
+* 7.9 kohm from VDD: 11 uA at tt, 3.3 uA at ss_cold, 16 uA at ff_cold; a resistor, not a
+* PMOS copy, because the stack top (1.11 V at ss_cold) leaves a PMOS feed no VSD at 1.14 V
 XRB3 VDD NB3I VSS rppd w=0.5u l=15u b=0
-* upper diode: 1 finger of 0.34 um, l = 0.13 um at 21 uA, M3's density (5 mA in 40 x 2 um)
-* and with its source lifted like M3's, so its VGS tracks VGS3 (~0.7 V at tt)
+* upper diode: 1 finger of 0.34 um, l = 0.13 um, 11 uA at tt (32 uA/um, half M3's density),
+* its source lifted like M3's: VGS 0.71 V against VGS3 0.77 V at tt
 XM3A NB3I NB3I NB3M VSS sg13_lv_nmos w=0.34u l=0.13u ng=1
-* lower diode: 2 um, l = 0.5 um, at 21 uA: sets S3 = VB3 - VGS3 (M4's VDS); 2 um (not 4 um)
+* lower diode: 2 um, l = 0.5 um: with the upper one sets S3 = VB3 - VGS3 (M4's VDS); 2 um (not 4 um)
 * lifts S3 so M4 keeps VDS - VDSAT >= 50 mV at ss_hot (52 mV) and ss_cold (76 mV)
 XM3B NB3M NB3M VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 

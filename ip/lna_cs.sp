@@ -12,7 +12,7 @@
 XCc1 D1 G2 cap_cmim w=32u l=32u
 * R_b2: 9.8 kohm, 38 squares of 0.5 um; its noise current sees a few hundred ohm at G2.
 XRb2 VB2 G2 VSS rppd w=0.5u l=19u b=0
-* M2: 14 fingers of 2 um (28 um), l = 0.13 um, 4.0 mA (143 uA/um): gm2 about 19 mS while the
+* M2: 14 fingers of 2 um (28 um), l = 0.13 um, 4.0 mA (143 uA/um): gm2 18 mS (tt) while the
 * input stays a light load on D1 (about 60 fF). Drawn as 7 instances of 2 fingers: the RF
 * model puts a fixed gate and substrate resistance on each instance (40 ohm at the gate), which
 * as one 12-finger instance was a third of the stage's noise.

@@ -9,9 +9,9 @@
 XCc2 D2 G3 cap_cmim w=36.5u l=36.5u
 * R_b3: 9.8 kohm, 38 squares of 0.5 um; carries no DC, sets G3 = VB3.
 XRb3 VB3 G3 VSS rppd w=0.5u l=19u b=0
-* M3: 40 fingers of 2 um (80 um), l = 0.13 um, 5.0 mA (62 uA/um): gm3 about 33 mS with
+* M3: 40 fingers of 2 um (80 um), l = 0.13 um, 5.0 mA (62 uA/um): gm3 33 mS (tt) with
 * Cgd3 about 40 fF at G3 (0.5 fF/um); a wider M3 loads D2 more than it gains. Bulk at VSS,
-* so VGS3 is about 0.7 V with its body effect and G3 sits near 1.05 V. Drawn as 8 instances of
+* so VGS3 is about 0.77 V with its body effect and G3 sits at 1.12 V (tt). Drawn as 8 instances of
 * 5 fingers: each RF-model instance carries a fixed gate and substrate resistance.
 XM3_1 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XM3_2 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1

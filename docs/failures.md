@@ -9,7 +9,8 @@ schematic (kit models, estimated wire loads), at the corner named.
 - Cause: M3's bulk is at VSS, so with its source lifted its VGS is about 0.66-0.7 V at its
   current; the plan's "G3 near 0.9 V" assumed a smaller VGS.
 - Fix: VB3 from a diode stack (an M3-like device at M3's current density over an M4-like
-  device), so G3 sits near 1.04 V at tt and S3 - VGS tracking holds M4's margin at the corners.
+  device); G3 sat near 1.04 V at tt for the first 3 mA follower (1.12 V for the final 5 mA one,
+  see F8).
 
 ## F2. One multi-finger RF transistor carried 40 ohm of gate resistance
 - Seen: the input stage as one 40-finger instance gave a stage noise figure of 5.8-6.7 dB
@@ -62,3 +63,15 @@ schematic (kit models, estimated wire loads), at the corner named.
 - Fix: M4 and its copy at l = 0.3 um (lower VDSAT, same width, so no more drain capacitance at
   S3) and the VB3 stack's lower diode at 2 um (lifts S3); margins 52 mV at ss_hot, 76 mV at
   ss_cold, 123 mV at tt.
+
+## F8. The follower's gate bias hangs from VDD (open)
+- Seen: G3 must sit at 1.09-1.13 V (1.12 V at tt) for S3 to hold M4's margin, 30-130 mV below
+  VDD; the VB3 stack's 7.9 kohm feed then carries 3.3 uA at ss_cold, 11 uA at tt and 16 uA at
+  ff_cold (operating points at each corner), so its upper diode (0.70-0.72 V) does not track
+  VGS3 (0.75-0.83 V) as intended.
+- Cause: M3's bulk at VSS and its 62 uA/um density make VGS3 about 0.77 V, and S3 needs about
+  0.3 V for M4: together nearly the whole supply.
+- Status: M4's margin is still >= 50 mV at the four locked corners (52 mV at ss_hot, function
+  bench), so no row misses, though S3 is 0.28 V at ss_cold, under the headroom budget's 0.3 V;
+  the supply sensitivity stays for the corner work (a wider M3 at a
+  lower density, or a lower-VDSAT sink), to be weighed against D2's capacitance.
