@@ -14,8 +14,8 @@ XCc1 D1 G2 cap_cmim w=32u l=32u
 XRb2 VB2 G2 VSS rppd w=0.5u l=19u b=0
 * M2: 14 fingers of 2 um (28 um), l = 0.13 um, 4.0 mA (143 uA/um): gm2 18 mS (tt) while the
 * input stays a light load on D1 (about 60 fF). Drawn as 7 instances of 2 fingers: the RF
-* model puts a fixed gate and substrate resistance on each instance (40 ohm at the gate), which
-* as one 12-finger instance was a third of the stage's noise.
+* model puts a fixed gate and substrate resistance on each instance (40 ohm at the gate); as one
+* 12-finger instance those added 0.43 to the noise factor at 10.6 GHz (docs/failures.md, F2).
 XM2_1 D2 G2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM2_2 D2 G2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM2_3 D2 G2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1

@@ -13,7 +13,7 @@
 * DC drop at 6.5 mA with the wcs rppd (286 ohm/sq): 11.4 ohm x 6.5 mA = 74 mV, so VDDF stays
 *   >= 1.06 V at 1.14 V; VDDB drops 5 mA x 16.5 ohm = 83 mV. R_F1 is half the first cut's
 *   21.7 ohm: the headroom went to R_D1 (M1 at 2.5 mA); supply rejection keeps 14 dB of margin
-*   (worst -26.3 dB at ff_cold, psr bench).
+*   (worst -26.4 dB at ff_cold, psr bench).
 * rppd is rated 1.2 mA per um of width: each branch runs 0.25-0.33 mA/um. cap_cmim units stay
 * under the 5625 um2 (8 pF) unit limit; PLUS (top plate) on the supply side, bottom plate at VSS.
 * rppd's end resistance is 35 ohm.um / w per end (7 ohm per end at w = 5 um), included below.

@@ -15,7 +15,8 @@ schematic (kit models, estimated wire loads), at the corner named.
 ## F2. One multi-finger RF transistor carried 40 ohm of gate resistance
 - Seen: the input stage as one 40-finger instance gave a stage noise figure of 5.8-6.7 dB
   against 3.6-4.2 dB drawn as 20 instances; in the whole amplifier, the gain stage's M2 as one
-  12-finger instance was a third of the noise at 10.6 GHz (its gate, bulk and well resistances).
+  12-finger instance added 0.43 to the noise factor at 10.6 GHz through its gate, bulk and well
+  resistances alone (of 3.17 added in all, tt, per-device .noise contributions).
 - Cause: the kit's RF model (rfmode=1) adds a fixed gate resistance (about 40 ohm) and substrate
   network to each instance, whatever its finger count.
 - Fix: M1 as 20 instances of 2 fingers, M2 as 7 of 2, M3 as 8 of 5, near what a
@@ -30,8 +31,8 @@ schematic (kit models, estimated wire loads), at the corner named.
   doubles that drain capacitance.
 - Fix: stagger tuning (the CG load peaks near 5-6 GHz, the gain stage's near 10 GHz), M1 at
   2.5 mA, M2 at 4.0 mA and the follower at 5.0 mA (power 14.5 mW at tt, within 20 mW), chosen
-  by sweeps of the whole amplifier at tt, ss_hot and ff_cold. Result: S21 10.8-14.1 dB and NF
-  at most 4.9 dB (tt). This departs from the statement of work's current budget (2.0, 2.5 and
+  by sweeps of the whole amplifier at tt, ss_hot and ff_cold. Result in the recorded sign-off
+  run: S21 10.8-14.1 dB and NF at most 4.70 dB (tt). This departs from the statement of work's current budget (2.0, 2.5 and
   3.0 mA); the architecture allowed the follower up to 5 mA.
 
 ## F4. The power bench read currents 15 % low
@@ -53,7 +54,8 @@ schematic (kit models, estimated wire loads), at the corner named.
 - Cause: at 3.1 GHz the common-gate load's gain is lowest relative to R_D1's noise, and hot
   devices and low rppd (bcs) both raise it.
 - Fix: L_D1 = 7.2 nH lifts the CG gain at the low band edge; NF 5.89 dB at ss_hot (now at
-  10.6 GHz). The margin is small; it is the first thing the corner work must widen.
+  10.6 GHz), 5.91 dB in the recorded sign-off run after F7's changes. The margin is small; it
+  is the first thing the corner work must widen.
 
 ## F7. The follower's sink sat at the edge of saturation at ss_hot
 - Seen: with the follower at 5 mA, M4's VDS - VDSAT was -0.6 mV at ss_hot and 45 mV at
@@ -75,3 +77,13 @@ schematic (kit models, estimated wire loads), at the corner named.
   bench), so no row misses, though S3 is 0.28 V at ss_cold, under the headroom budget's 0.3 V;
   the supply sensitivity stays for the corner work (a wider M3 at a
   lower density, or a lower-VDSAT sink), to be weighed against D2's capacitance.
+
+## F9. Benches that named devices broke when the devices were split
+- Seen: the power bench read M1's current as exactly 0 (its window found no vector) and the
+  p1db bench stopped with 'no such vector' once M1, M2 and M3 became several instances.
+- Cause: both probed one device by name (@n...xm1..., @n...xm3...[ids]).
+- Fix: M1's and M2's drain currents are read from their peaking coils (each drain's only DC
+  path), M3's DC current from its sink M4, and p1db sums M3's eight instances. The function and
+  p1db benches still probe devices by name (M1_01, M4, XMPR, XMR, M3_1-8); signoff renumbers
+  the devices of an extracted netlist, so those probes must change when the core is drawn
+  (listed in the layout row of signoff/pending).

@@ -10,7 +10,7 @@ those the benches print in that run's logs (`build/signoff/lna/spec/BENCH/CORNER
 | # | finding | shown by | status |
 |---|---|---|---|
 | R1 | The input stage had voltage gain but too little power gain | noise bench, NF at 3.1, 6 and 10.6 GHz at every corner (row nf): worst 5.91 dB (ss_hot); sp prints each stage's gain: CG +12.7 dB at 6 GHz (tt) | met at every corner on the schematic |
-| R2 | R_p of the T-match falls as w^2 | noise prints NF at 3.1 GHz: 5.81 dB at ss_hot; R_p(3.1 GHz) = 305 ohm, 50/R_p = 0.16 (L_s 3.83 nH, R = 19.4 ohm) | met; 50/R_p is at the budget's 0.15 edge, the NF limit holds |
+| R2 | R_p of the T-match falls as w^2 | noise prints NF at 3.1 GHz: 5.81 dB at ss_hot; R_p(3.1 GHz) = 305 ohm, 50/R_p = 0.16 (L_s 3.83 nH, R = 19.4 ohm) | NF met; 50/R_p = 0.16 is over the budget's 0.15 |
 | R3 | A -4 dB follower needs 46-65 mS from 3 mA | sp prints the follower's gain at 10.6 GHz at every corner: -6.22, -6.84, -6.13, -5.83 dB (tt, ss_hot, ss_cold, ff_cold); M3 80 um, gm3 33 mS at 5 mA | follower at -5.8 to -6.8 dB at 10.6 GHz, inside what S21 needs |
 | R4 | Compression at the highest-gain corner meets the follower's current | p1db at ff_cold: -18.24 dBm, lowest M3 current at the compression drive 0.99 mA; row p1db_mismatch: -18.51 dBm worst of 8 | met; the follower runs at 5 mA (the architecture's fallback), a departure from the 3 mA budget recorded in the README |
 | R5 | The follower's Cgd carries raw VDD ripple into D2 | psr prints its worst value and frequency: -30.5 dB at 4.2 GHz (tt), -26.4 dB at 0.67 GHz (ff_cold) | met; VDDB has its own section (15.2 ohm, 39 pF) |
