@@ -29,7 +29,7 @@ bench:
 	signoff sim signoff/lna.toml $(B) --corner $(C)
 
 results:
-	$(PYTHON) docs/results.py build/signoff/lna/spec/values.csv README.md
+	$(PYTHON) doc/results.py build/signoff/lna/spec/values.csv README.md
 
 clean:
 	rm -rf build

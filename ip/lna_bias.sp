@@ -22,7 +22,7 @@
 *          The stack's top is within 30-130 mV of VDD, so its feed carries only 3-16 uA over
 *          the corners and the upper diode does not track VGS3 closely (0.70-0.72 V against
 *          0.75-0.83 V); M4 still keeps >= 50 mV of margin at the four corners (function
-*          bench). docs/failures.md, F8.
+*          bench). doc/failures.md, F8.
 * Every output is low-passed by 2 kohm rppd + 5 pF cap_cmim (corner about 16 MHz). No
 * output carries DC current, so the filters drop no DC voltage. There is no self-biased loop,
 * so there is no start-up state; the bias settles within about 0.3 us of the supply edge.

@@ -17,7 +17,7 @@
 * Bias: 2.5 mA (gm1 = 23.8 mS, VGS1 0.63 V, SRC1 48 mV, D1 0.50 V at tt). The replica in
 * lna_bias is one unit of M1 (w=5u l=0.13u ng=2, M1/20) with 20 (R_s + R_Ls) = 389 ohm in its
 * source. 2.5 mA rather than the 2.0 mA first planned: gm1 and the gain ahead of the later
-* stages carry the noise figure at the band edges (docs/failures.md, F3).
+* stages carry the noise figure at the band edges (doc/failures.md, F3).
 * M1 stays at 100 um (gm1 below the 25-30 mS first planned): 200 um doubles the drain overlap
 * capacitance (0.5 fF/um) at D1, which already carries about 130 fF with the next stage.
 
