@@ -1,18 +1,48 @@
 # watchband-lna
 #   make sim       the main job at the typical corner: the function bench (power-up, 6 GHz tone)
-#   make test      unit tests of the measurement code, then the list of what is not met or
-#                  built yet (signoff/pending), then `signoff run` whole on each configuration
-#   make bench B=sp [C=tt]   one bench at one corner while designing
-#   make results   rewrite the README's results table from the last sign-off run
+#   make test      unit tests, the drawn core built and extracted, the list of what is not met
+#                  or built yet (signoff/pending), then `signoff run` whole on each configuration
+#   make gds       the drawn core, build/gds/lna_core.gds
+#   make bench B=sp [C=tt] [CONFIG=signoff/lna_schematic.toml]   one bench at one corner
+#   make results   rewrite the README's results table from the last sign-off runs
 PYTHON ?= python3
 C ?= tt
+CONFIG ?= signoff/lna.toml
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: test unit signoff sim bench results clean
+GDS := build/gds/lna_core.gds
+LVS_NETLIST := build/lvs/lna_core.sp
+EXTRACTED := build/extracted/lna_core_cpara.spice
+BLOCKS := ip/lna_core.sp ip/lna_cg.sp ip/lna_cs.sp ip/lna_sf.sp ip/lna_bias.sp ip/lna_vddf.sp
 
-test: unit signoff
+.PHONY: test unit core signoff sim bench results gds png clean
+
+test: unit core signoff
 
 unit:
 	$(PYTHON) tests/test_rfmeas.py
+	$(PYTHON) tests/test_cpara.py
+
+gds: $(GDS)
+
+$(GDS): layout/lna_core.py
+	mkdir -p $(dir $@)
+	klayout -zz -r layout/lna_core.py -rd out=$@
+
+$(LVS_NETLIST): layout/lvs_netlist.py $(BLOCKS)
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/lvs_netlist.py $@
+
+# Magic's extraction through signoff, then every wiring capacitor scaled by the kit's cap_cpara
+$(EXTRACTED): $(GDS) $(LVS_NETLIST) layout/cpara.py signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/cpara.py build/extracted/lna_core.spice $@
+
+core: $(GDS) $(LVS_NETLIST) $(EXTRACTED)
+
+png: $(GDS)
+	klayout -zz -r layout/png.py -rd gds=$(GDS) -rd out=doc/lna_core.png
 
 # every configuration in signoff/ (the .limits.toml files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,14 +52,14 @@ signoff:
 	@cat signoff/pending
 	@for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c || exit 1; done
 
-sim:
+sim: core
 	signoff sim signoff/lna.toml function --corner tt
 
 bench:
-	signoff sim signoff/lna.toml $(B) --corner $(C)
+	signoff sim $(CONFIG) $(B) --corner $(C)
 
 results:
-	$(PYTHON) doc/results.py build/signoff/lna/spec/values.csv README.md
+	$(PYTHON) doc/results.py
 
 clean:
 	rm -rf build
