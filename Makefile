@@ -5,8 +5,11 @@
 #   make gds       the drawn core, build/gds/lna_core.gds
 #   make bench B=sp [C=tt] [CONFIG=signoff/lna_schematic.toml]   one bench at one corner
 #   make results   rewrite the README's results table from the last sign-off runs
+#   make crossings every crossing of process, supply, temperature and passives, outside CI
+#   make png       the layout picture doc/lna_core.png
 PYTHON ?= python3
 C ?= tt
+JOBS ?= 6
 CONFIG ?= signoff/lna.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -16,7 +19,7 @@ LVS_NETLIST := build/lvs/lna_core.sp
 EXTRACTED := build/extracted/lna_core_cpara.spice
 BLOCKS := ip/lna_core.sp ip/lna_cg.sp ip/lna_cs.sp ip/lna_sf.sp ip/lna_bias.sp ip/lna_vddf.sp
 
-.PHONY: test unit core signoff sim bench results gds png clean
+.PHONY: test unit core signoff sim bench results gds png crossings clean
 
 test: unit core signoff
 
@@ -60,6 +63,10 @@ bench:
 
 results:
 	$(PYTHON) doc/results.py
+
+# about 200 short runs; writes doc/crossings.md
+crossings:
+	$(PYTHON) crossings/run.py $(JOBS)
 
 clean:
 	rm -rf build

@@ -2,8 +2,7 @@
 * from a 50 ohm source (60 fF pad) into the amplifier, RFOUT into 50 ohm (60 fF pad), the
 * corner's supply, 100 uA bias from VDD. Each drive starts from the operating point and runs
 * 4 ns; benches/rfmeas.py p1db takes the tone over the last 12 periods (2-4 ns), the gain at each
-* drive, the 1 dB point, and M3's lowest drain current (its eight instances summed) at the
-* drive nearest that point.
+* drive and the 1 dB point.
 .include ../ip/ind_q10.sp
 .include ../ip/lna.sp
 vdd vdd 0 {vdd}
@@ -19,14 +18,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames=0
 shell rm -f p1db.txt
-save v(p2) @n.xdut.xcore.xsf.xm3_1.nsg13_lv_nmos[ids] @n.xdut.xcore.xsf.xm3_2.nsg13_lv_nmos[ids] @n.xdut.xcore.xsf.xm3_3.nsg13_lv_nmos[ids] @n.xdut.xcore.xsf.xm3_4.nsg13_lv_nmos[ids] @n.xdut.xcore.xsf.xm3_5.nsg13_lv_nmos[ids] @n.xdut.xcore.xsf.xm3_6.nsg13_lv_nmos[ids] @n.xdut.xcore.xsf.xm3_7.nsg13_lv_nmos[ids] @n.xdut.xcore.xsf.xm3_8.nsg13_lv_nmos[ids]
+save v(p2)
 foreach pin -36 -34 -32 -30 -28 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0
   setplot const
   let a = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
   alter @vs[sin] = [ 0 $&a 6e9 ]
   tran 2p 4n 0 2p
-  let i_m3 = @n.xdut.xcore.xsf.xm3_1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsf.xm3_2.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsf.xm3_3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsf.xm3_4.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsf.xm3_5.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsf.xm3_6.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsf.xm3_7.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsf.xm3_8.nsg13_lv_nmos[ids]
-  wrdata p1db_{$pin}.txt v(p2) i_m3
+  wrdata p1db_{$pin}.txt v(p2)
   echo $pin p1db_{$pin}.txt 2e-9 >> p1db.txt
   destroy all
   setplot const

@@ -1,9 +1,9 @@
 * power: supply power at the corner's supply from a transient after a real supply edge (0 to
 * vdd in 20 ns from 5 ns, the 100 uA bias source rising with it), averaged over 500-600 ns, with
-* the drain currents of M1, M2 and M3 over the same window. 50 ohm source and load, 60 fF pads,
+* the drain currents of M1 and M2 over the same window. 50 ohm source and load, 60 fF pads,
 * no signal. The supply current includes the 100 uA reference, which VDD feeds. M1's and M2's
-* drain currents are those of their peaking coils L_D1 and L_D2 (each drain's only DC path);
-* M3's is its sink M4's (C_out blocks DC at the follower's source).
+* drain currents are those of their peaking coils L_D1 and L_D2 (each drain's only DC path), so
+* the bench reads no device and runs on an extracted netlist as well.
 .include ../ip/ind_q10.sp
 .include ../ip/lna.sp
 vdd vdd 0 pwl(0 0 5n 0 25n {vdd})
@@ -15,22 +15,19 @@ cpado p2 0 60f
 xdut p1 p2 vdd 0 ibias lna
 .control
 set num_threads=1
-save v(vdd) vdd#branch l.xdut.xld1.l1#branch l.xdut.xld2.l1#branch @n.xdut.xcore.xsf.xm4.nsg13_lv_nmos[ids]
+save v(vdd) vdd#branch l.xdut.xld1.l1#branch l.xdut.xld2.l1#branch
 tran 0.5n 600n
 meas tran i_vdd_avg avg vdd#branch from=500n to=600n
 meas tran i_m1 avg l.xdut.xld1.l1#branch from=500n to=600n
 meas tran i_m2 avg l.xdut.xld2.l1#branch from=500n to=600n
-meas tran i_m3 avg @n.xdut.xcore.xsf.xm4.nsg13_lv_nmos[ids] from=500n to=600n
 meas tran v_vdd avg v(vdd) from=500n to=600n
 let power_mw = -i_vdd_avg * v_vdd * 1e3
 let i_m1_ma = i_m1 * 1e3
 let i_m2_ma = i_m2 * 1e3
-let i_m3_ma = i_m3 * 1e3
 let i_total_ma = -i_vdd_avg * 1e3
 print power_mw
 print i_total_ma
 print i_m1_ma
 print i_m2_ma
-print i_m3_ma
 .endc
 .end

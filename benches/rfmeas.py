@@ -259,11 +259,11 @@ def _tran(path):
 
 def bench_p1db(d, f0=6e9):
     """p1db.txt: lines 'pin_dbm file t_start' written by the deck, one transient per drive;
-    each file holds time, v(RFOUT) and M3's drain current."""
+    each file holds time and v(RFOUT)."""
     listing = os.path.join(d, "p1db.txt")
     if not os.path.isfile(listing):
         raise MeasureError(f"missing {listing}")
-    pins, gains, i3min = [], [], []
+    pins, gains = [], []
     with open(listing) as fh:
         for line in fh:
             parts = line.split()
@@ -272,16 +272,11 @@ def bench_p1db(d, f0=6e9):
             if len(parts) != 3:
                 raise MeasureError(f"{listing}: bad line {line.strip()!r}")
             pin, fname, t_start = float(parts[0]), parts[1], float(parts[2])
-            rows = read_table(os.path.join(d, fname), 3)
-            t, v, i3 = ([r[k] for r in rows] for k in range(3))
+            t, v = _tran(os.path.join(d, fname))
             amp = tone_amplitude(t, v, f0, t_start, 12)
             pins.append(pin)
             gains.append(transducer_gain_db(amp, dbm_to_emf(pin)))
-            i3min.append(min(x for tt, x in zip(t, i3) if tt >= t_start))
-    ip = p1db(pins, gains)
-    # M3's lowest drain current at the swept drive nearest the compression point
-    near = min(range(len(pins)), key=lambda k: abs(pins[k] - ip))
-    return {"ip1db_dbm": ip, "gain_small_db": gains[0], "i_m3_min_ma": i3min[near] * 1e3}
+    return {"ip1db_dbm": p1db(pins, gains), "gain_small_db": gains[0]}
 
 
 def bench_function(d):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Scale every wiring capacitor of an extracted netlist by the kit's cap_cpara."""
+"""Every wiring capacitor of an extracted netlist multiplied by the kit's cap_cpara."""
 import re
 import sys
 
@@ -12,14 +12,14 @@ class NetlistError(Exception):
 
 
 def scale(lines):
-    """Lines of the scaled netlist; each C card's value becomes {value*cap_cpara}."""
+    """Lines of the new netlist; each C card gets m={cap_cpara}, as the kit's cparasitic does."""
     out, count = [], 0
     for number, line in enumerate(lines, 1):
         if line[:1] in "Cc":
             m = CAP.match(line.rstrip("\n"))
             if not m or not NUMBER.match(m.group(4)) or float(m.group(4)) <= 0:
                 raise NetlistError(f"line {number}: not a capacitor card with a positive value: {line.strip()!r}")
-            out.append(f"{m.group(1)} {m.group(2)} {m.group(3)} {{{m.group(4)}*cap_cpara}}\n")
+            out.append(f"{m.group(1)} {m.group(2)} {m.group(3)} {m.group(4)} m={{cap_cpara}}\n")
             count += 1
         else:
             out.append(line)

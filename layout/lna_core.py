@@ -1,6 +1,40 @@
 # lna_core layout: kit PCells at fixed places, straight wires; klayout -zz -r layout/lna_core.py -rd out=FILE
 import pya
 
+# device sizes, as in the block files (um)
+# lna_cg, lna_cs and their bias copies
+M1_W, M1_L, M1_NG, M1_UNITS = 4, 0.13, 2, 20
+M2_W, M2_L, M2_NG, M2_UNITS = 4, 0.13, 2, 7
+M2R_W, M2R_L = 0.76, 0.13
+CIN, CB, CC1 = 32, 58, 32
+RS_W, RS_L = 40, 0.5
+RD1_W, RD1_L = 8, 5.0
+RD2_W, RD2_L = 8, 2.3
+RB2_W, RB2_L = 0.5, 19
+R1R_W, R1R_L = 0.5, 2.2
+RR_W, RR_L = 2, 3.87
+R2R_W, R2R_L = 0.5, 2.2
+# lna_sf and the M4 copy
+M3_W, M3_L, M3_NG, M3_UNITS = 10, 0.13, 5, 8
+M4_W, M4_L, M4_NG = 390, 0.3, 52
+M4R_W, M4R_NG = 3.67, 1
+RB3_W, RB3_L = 0.5, 19
+R4R_W, R4R_L = 0.5, 5.7
+CC2_SIDE = 36.5
+COUT_SIDE = 44.7
+# lna_bias and lna_vddf
+MIRROR_FINGERS = {"XMPD": 10, "XMPR": 35, "XMP2": 20, "XMP4": 10}
+MIRROR_DRAIN = {"XMPD": "NPG", "XMPR": "NG1I", "XMP2": "NB2I", "XMP4": "NB4I"}
+MIRROR_W, MIRROR_L = 5.0, 1.0
+XMREF_W, XMREF_L, XMREF_NG = 6.0, 2.0, 2
+XMNP_W, XMNP_L = 3.0, 2.0
+FILTER_R_W, FILTER_R_L = 0.5, 3.84
+FILTER_C_SIDE = 58.0
+RF1_COUNT, RF1_W, RF1_L = 5, 10.0, 0.5
+RF2_COUNT, RF2_W, RF2_L = 4, 10.0, 0.5
+CF1_COUNT, CF1_SIDE, CF1_COLUMNS = 8, 70.0, 4
+CF2_COUNT, CF2_SIDE, CF2_COLUMNS = 6, 66.0, 3
+
 UM = 1000
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -166,8 +200,710 @@ class Layout:
         return self.box("Metal2", x1, y - h, x2, y + h)
 
 
+# -------------------- region A (y 0 to 170, x 0 to 400): common-gate and common-source stages with the M1 and M2 copies
+# placement
+ROW_PITCH = 2.0
+GUARD_WIDTH = 0.5
+ROW1_X, ROW1_Y = 81.34, 23
+ROW2_X, ROW2_Y = 280, 50
+CIN_X, CIN_Y = 10, 63
+CB_X, CB1_Y, CB2_Y = 78, 42, 104
+CC1_X, CC1_Y = 228, 34
+RS_X, RS_Y = 124, 10
+RD1_X, RD2_X, RD_Y = 200, 320, 10
+RB2_X, RB2_Y = 266, 57
+G2_X = 262
+VDDF_Y = 11
+
+# interface
+STUB_Y1, STUB_Y2, EDGE_X = 165, 175, 405
+VSS_LEFT_X, VG1_X, NG1I_X, VDDF_X = 20, 60, 70, 150
+VB2_X, NB2I_X, VSS_RIGHT_X = 300, 310, 380
+D2_STUB_Y, VSS_STUB_Y = 80, 20
+PAD = 8
+RFIN_Y, IN_A_X, SRC1_X, LS_B_X = 76, 40, 100, 140
+D1T_X, D1_X, D2T_X, D2_X = 200, 240, 320, 360
+
+
+def draw_rf(lay):
+    def rppd(x, y, w, l):
+        """Body's lower left at (x, y); returns the bottom and top head Metal1 boxes."""
+        lay.pcell("rppd", x, y, 0, w=f"{w}u", l=f"{l}u", b="0")
+        return (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
+
+    def cmim(x, y, size):
+        lay.pcell("cmim", x, y, 0, w=f"{size}u", l=f"{size}u")
+
+    def ring(x1, y1, x2, y2):
+        t = GUARD_WIDTH
+        lay.tie(x1, y1, x2, y1 + t)
+        lay.tie(x1, y2 - t, x2, y2)
+        lay.tie(x1, y1 + t, x1 + t, y2 - t)
+        lay.tie(x2 - t, y1 + t, x2, y2 - t)
+        for box in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
+            lay.box("Metal1", *box)
+
+    def centre(strip):
+        return (strip[0] + strip[2]) / 2
+
+    def strip_vias(strip, y1, y2, upper=1):
+        cx = centre(strip)
+        for k in range(upper):
+            lay.vias(k, cx - 0.145, y1, cx + 0.145, y2)
+
+    def stub(x, w):
+        lay.box("Metal3", x - w / 2, STUB_Y1, x + w / 2, STUB_Y2)
+
+    # M1 row: dummy, 10 units, replica XMR, 10 units, dummy
+    row = [lay.mos("nmos", ROW1_X + i * ROW_PITCH, ROW1_Y, M1_W, M1_L, M1_NG) for i in range(M1_UNITS + 3)]
+    replica = row[len(row) // 2]
+    units = [d for d in row[1:-1] if d is not replica]
+    y0 = ROW1_Y
+    top = replica["activ"][3]
+    finger = top - y0
+    row_x1, row_x2 = row[0]["activ"][0], row[-1]["activ"][2]
+    xr = centre(replica["strips"][1])
+    gate = replica["gate"]
+
+    # replica source resistor XRR below, drain resistor XR1R above
+    rr_y = y0 - 1.63 - RR_L
+    rr_low, rr_high = rppd(xr - RR_W / 2, rr_y, RR_W, RR_L)
+    r1_y = top + 3.0
+    r1_low, r1_high = rppd(xr - R1R_W / 2, r1_y, R1R_W, R1R_L)
+
+    # M1 guard ring
+    ring1 = (row_x1 - 3, rr_y - 1.6, row_x2 + 3, r1_y + R1R_L + 2.1)
+    ring(*ring1)
+
+    # sources, drains and gates of the units
+    for d in units:
+        for s in d["strips"][0::2]:
+            strip_vias(s, y0, y0 + 0.4 * finger)
+        for s in d["strips"][1::2]:
+            strip_vias(s, top - 0.95, top - 0.05, upper=2)
+        lay.vias(0, d["gate"][0], top + 0.195, d["gate"][2], top + 0.485)
+
+    # dummies: every terminal on the ring
+    for d in (row[0], row[-1]):
+        lay.box("Metal1", d["strips"][0][0], ring1[1], d["strips"][-1][2], d["gate"][3])
+
+    # SRC1 strap and pad
+    s1 = units[0]["strips"][0][0] - 0.065
+    s2 = units[-1]["strips"][-1][2] + 0.065
+    lay.box("Metal2", s1, y0 - 2.5, s2, y0 + 0.4 * finger)
+    lay.box("Metal2", SRC1_X, 0, SRC1_X + PAD, y0 - 2.0)
+    lay.stack(SRC1_X, 0, SRC1_X + PAD, PAD, "Metal2", "TopMetal1")
+
+    # D1 strap to C_c1 and the D1 pad
+    d1 = units[0]["strips"][1][0] - 0.065
+    lay.box("Metal3", d1, top - 0.95, D1_X + PAD, top + 1.6)
+    lay.stack(D1_X, top - 5, D1_X + PAD, top + 3, "Metal3", "TopMetal1")
+    lay.box("TopMetal1", D1_X, 0, D1_X + PAD, CC1_Y + 1)
+    cmim(CC1_X, CC1_Y, CC1)
+
+    # VG1 gate bus, left half to the VG1 trunk, right half up and over by Metal4
+    left, right = units[:M1_UNITS // 2], units[M1_UNITS // 2:]
+    lay.box("Metal2", VG1_X - 1, top + 0.195, left[-1]["gate"][2], top + 1.0)
+    riser = row_x2 + 0.8
+    lay.box("Metal2", right[0]["gate"][0], top + 0.195, riser + 0.8, top + 1.0)
+    lay.box("Metal2", riser, top + 0.195, riser + 0.8, top + 4.6)
+    lay.stack(riser, top + 3.8, riser + 0.8, top + 4.6, "Metal2", "Metal4")
+    lay.box("Metal4", VG1_X - 1, top + 3.8, riser + 0.8, top + 4.6)
+    lay.box("Metal3", VG1_X - 1, top + 0.195, VG1_X + 1, STUB_Y2)
+    lay.vias(1, VG1_X - 1, top + 0.195, VG1_X + 1, top + 1.0)
+    lay.vias(2, VG1_X - 1, top + 3.8, VG1_X + 1, top + 4.6)
+
+    # replica: source down to XRR, gate and drain up to XR1R
+    for s in replica["strips"][0::2]:
+        lay.box("Metal1", s[0], y0 - 0.8, s[2], y0)
+    lay.box("Metal1", replica["strips"][0][0], y0 - 0.8, replica["strips"][-1][2], y0 - 0.5)
+    lay.box("Metal1", xr - 0.25, rr_high[1], xr + 0.25, y0 - 0.5)
+    lay.box("Metal1", rr_low[0], ring1[1], rr_low[2], rr_low[3])
+    lay.box("Metal1", gate[0], gate[1], gate[2], r1_low[3])
+    lay.box("Metal2", xr - 0.145, top - 0.95, xr + 0.145, r1_high[3])
+    strip_vias(replica["strips"][1], top - 0.95, top - 0.05)
+    lay.vias(0, xr - 0.145, r1_high[1] + 0.005, xr + 0.145, r1_high[3] - 0.005)
+
+    # NG1I from XR1R to its trunk
+    lay.box("Metal1", xr - 3.6, r1_low[1], gate[2], r1_low[3])
+    lay.stack(xr - 3.6, top + 2.2, xr - 2.4, top + 3.2, "Metal1", "Metal3")
+    lay.box("Metal3", NG1I_X - 1, top + 2.2, xr - 2.4, top + 3.2)
+    lay.box("Metal3", NG1I_X - 1, top + 2.2, NG1I_X + 1, STUB_Y2)
+
+    # C_B1, C_B2 on VG1, bottom plates on VSS and the M1 ring
+    cmim(CB_X, CB1_Y, CB)
+    cmim(CB_X, CB2_Y, CB)
+    lay.box("Metal5", CB_X, CB1_Y + CB, CB_X + CB, CB2_Y)
+    lay.box("TopMetal1", CB_X + 20, CB1_Y + CB - 1, CB_X + 36, CB2_Y + 1)
+    lay.stack(VG1_X - 4, 70, VG1_X + 4, 78, "Metal3", "TopMetal1")
+    lay.box("TopMetal1", VG1_X - 4, 70, CB_X + 0.5, 78)
+    lay.stack(CB_X + 4, ring1[3] - GUARD_WIDTH, CB_X + 20, ring1[3] + 1.5, "Metal1", "Metal5")
+    lay.box("Metal5", CB_X + 4, ring1[3] - GUARD_WIDTH, CB_X + 20, CB1_Y)
+
+    # VSS from the left stub to the cap plates
+    lay.box("Metal3", VSS_LEFT_X - 4, 108, VSS_LEFT_X + 4, STUB_Y2)
+    lay.vias(2, VSS_LEFT_X - 4, 108, VSS_LEFT_X + 4, 116)
+    lay.box("Metal4", VSS_LEFT_X - 4, 108, CB_X - 2, 116)
+    lay.vias(3, CB_X - 10, 108, CB_X - 2, 116)
+    lay.box("Metal5", CB_X - 10, 108, CB_X, 116)
+
+    # C_in between RFIN and IN_A
+    cmim(CIN_X, CIN_Y, CIN)
+    lay.box("TopMetal1", 0, RFIN_Y, CIN_X + 0.5, RFIN_Y + PAD)
+    lay.box("Metal5", IN_A_X, 0, IN_A_X + PAD, CIN_Y)
+    lay.vias(4, IN_A_X, 0, IN_A_X + PAD, PAD)
+
+    # R_s from LS_B to the M1 ring
+    rs_low, rs_high = rppd(RS_X, RS_Y, RS_W, RS_L)
+    lay.box("Metal1", RS_X, rs_high[1], RS_X + 6, ring1[1] + GUARD_WIDTH)
+    lay.box("Metal1", LS_B_X, 0, LS_B_X + PAD, rs_low[3])
+    lay.stack(LS_B_X, 0, LS_B_X + PAD, PAD, "Metal1", "TopMetal1")
+
+    # wide return of R_s's 2.5 mA to the cap plates
+    lay.box("Metal1", ring1[2] - GUARD_WIDTH, rs_high[1], ring1[2] + 8, ring1[3] + 1.5)
+    lay.stack(ring1[2] - 16, ring1[3] - GUARD_WIDTH, ring1[2] + 6, ring1[3] + 1.5, "Metal1", "Metal5")
+    lay.box("Metal5", ring1[2] - 16, ring1[3] - GUARD_WIDTH, ring1[2] + 6, CB1_Y)
+
+    # R_D1, R_D2 from VDDF to D1T, D2T
+    lay.box("Metal3", VDDF_X - 4, STUB_Y1 - 5, VDDF_X + 4, STUB_Y2)
+    lay.vias(2, VDDF_X - 4, STUB_Y1 - 5, VDDF_X + 4, STUB_Y1 + 3)
+    lay.box("Metal4", VDDF_X - 4, VDDF_Y, VDDF_X + 4, STUB_Y1 + 3)
+    lay.box("Metal4", VDDF_X - 4, VDDF_Y, RD2_X + RD2_W, VDDF_Y + 8)
+    for x, w, l, pad in ((RD1_X, RD1_W, RD1_L, D1T_X), (RD2_X, RD2_W, RD2_L, D2T_X)):
+        low, high = rppd(x, RD_Y, w, l)
+        lay.stack(x, high[1], x + w, max(high[3], VDDF_Y) + 2, "Metal1", "Metal4")
+        lay.box("Metal1", pad, 0, pad + PAD, low[3])
+        lay.stack(pad, 0, pad + PAD, PAD, "Metal1", "TopMetal1")
+
+    # M2 row: 7 units and the copy XM2R beside them
+    row2 = [lay.mos("nmos", ROW2_X + i * ROW_PITCH, ROW2_Y, M2_W, M2_L, M2_NG) for i in range(M2_UNITS)]
+    y2 = ROW2_Y
+    top2 = row2[0]["activ"][3]
+    copy_x = ROW2_X + M2_UNITS * ROW_PITCH
+    cell, trans = lay.pcell("nmos", copy_x, y2, 0, w=f"{M2R_W}u", l=f"{M2R_L}u", ng="1")
+    copy_strips = sorted(s for s in lay.shapes_of(cell, trans, "Metal1") if s[3] - s[1] > 0.3)
+    copy_gate = lay.shapes_of(cell, trans, "GatPoly")[0]
+    copy_top = y2 + M2R_W
+
+    # XM2R gate head: lay.mos's strap is too narrow for one finger
+    gx = (copy_gate[0] + copy_gate[2]) / 2
+    lay.box("GatPoly", gx - 0.2, copy_top + 0.07, gx + 0.2, copy_top + 0.55)
+    lay.square("Cont", gx - 0.08, copy_top + 0.26, 0.16)
+    head = lay.box("Metal1", gx - 0.2, copy_top + 0.21, gx + 0.2, copy_top + 0.47)
+
+    # XR2R beside XM2R
+    r2_x = copy_x + 2.0
+    r2_low, r2_high = rppd(r2_x, y2 + 0.5, R2R_W, R2R_L)
+    lay.vias(0, centre(copy_strips[1]) - 0.145, r2_low[1] + 0.005, centre(copy_strips[1]) + 0.145, r2_low[3] - 0.005)
+    lay.vias(0, r2_x + 0.105, r2_low[1] + 0.005, r2_x + 0.395, r2_low[3] - 0.005)
+    lay.box("Metal2", centre(copy_strips[1]) - 0.145, r2_low[1] + 0.005, r2_x + 0.395, r2_low[3] - 0.005)
+    lay.box("Metal1", head[0], head[1], head[2], r2_high[3])
+    lay.box("Metal1", head[0], r2_high[1], r2_high[2], r2_high[3])
+
+    # M2 ring; sources join it on Metal1
+    ring2 = (ROW2_X - 3, y2 - 3, r2_x + 3, y2 + 5)
+    ring(*ring2)
+    devices = [d["strips"] for d in row2] + [copy_strips]
+    for strips in devices:
+        for s in strips[0::2]:
+            lay.box("Metal1", s[0], y2 - 0.6, s[2], y2)
+    for a, b in zip(devices, devices[1:]):
+        lay.box("Metal1", a[-1][0], y2 - 0.6, b[0][2], y2)
+    lay.box("Metal1", devices[0][0][0], ring2[1], devices[-1][0][2], y2 - 0.6)
+
+    # D2 strap to the D2 pad and the A-B stub
+    for d in row2:
+        for s in d["strips"][1::2]:
+            strip_vias(s, top2 - 0.95, top2 - 0.05, upper=2)
+        lay.vias(0, d["gate"][0], top2 + 0.195, d["gate"][2], top2 + 0.485)
+    lay.box("Metal3", row2[0]["strips"][1][0] - 0.065, top2 - 0.95, D2_X + PAD, top2 + 3.0)
+    lay.box("Metal3", D2_X, 0, D2_X + PAD, D2_STUB_Y + 1)
+    lay.box("Metal3", D2_X, D2_STUB_Y - 1, EDGE_X, D2_STUB_Y + 1)
+    lay.stack(D2_X, 0, D2_X + PAD, PAD, "Metal3", "TopMetal1")
+
+    # G2 from C_c1's bottom plate to the gates and R_b2
+    lay.box("Metal5", CC1_X + CC1 - 1, top2 - 1.5, G2_X + 8, top2 + 2.5)
+    lay.stack(G2_X, top2 - 1.5, G2_X + 8, top2 + 2.5, "Metal1", "Metal5")
+    lay.box("Metal2", G2_X, top2 + 0.195, row2[-1]["gate"][2], top2 + 1.0)
+    b_low, b_high = rppd(RB2_X - RB2_W / 2, RB2_Y, RB2_W, RB2_L)
+    lay.box("Metal1", RB2_X - 0.4, top2 + 2.0, RB2_X + 0.4, b_low[3])
+    lay.stack(RB2_X - 0.5, b_high[1] - 0.13, RB2_X + 0.5, b_high[1] + 0.87, "Metal1", "Metal3")
+    lay.box("Metal3", RB2_X - 0.5, b_high[1] - 0.13, VB2_X + 1, b_high[1] + 0.87)
+    lay.box("Metal3", VB2_X - 1, b_high[1] - 0.13, VB2_X + 1, STUB_Y2)
+
+    # NB2I from XR2R up to its trunk
+    nb = r2_x + 0.25
+    lay.vias(0, nb - 0.145, r2_high[1] + 0.005, nb + 0.145, r2_high[3] - 0.005)
+    lay.box("Metal2", nb - 0.2, r2_high[1] + 0.005, nb + 0.2, ring2[3] + 1.5)
+    lay.box("Metal2", nb - 0.2, ring2[3] + 0.7, NB2I_X + 1, ring2[3] + 1.5)
+    lay.vias(1, NB2I_X - 1, ring2[3] + 0.7, NB2I_X + 1, ring2[3] + 1.5)
+    lay.box("Metal3", NB2I_X - 1, ring2[3] + 0.7, NB2I_X + 1, STUB_Y2)
+
+    # VSS from the M2 ring to the right stub and the A-B stub
+    lay.box("Metal1", ring2[0], ring2[1] - 8, ring2[2], ring2[1] + GUARD_WIDTH)
+    lay.vias(0, ring2[0] + 4, ring2[1] - 8, ring2[2] - 1, ring2[1])
+    lay.box("Metal2", ring2[0] + 4, ring2[1] - 8, VSS_RIGHT_X + 4, ring2[1])
+    lay.stack(VSS_RIGHT_X - 4, ring2[1] - 8, VSS_RIGHT_X + 4, ring2[1], "Metal2", "Metal4")
+    lay.box("Metal4", VSS_RIGHT_X - 4, VSS_STUB_Y - 4, VSS_RIGHT_X + 4, STUB_Y1 + 3)
+    lay.vias(2, VSS_RIGHT_X - 4, STUB_Y1 - 5, VSS_RIGHT_X + 4, STUB_Y1 + 3)
+    lay.box("Metal3", VSS_RIGHT_X - 4, STUB_Y1 - 5, VSS_RIGHT_X + 4, STUB_Y2)
+    lay.vias(2, VSS_RIGHT_X - 4, VSS_STUB_Y - 4, VSS_RIGHT_X + 4, VSS_STUB_Y + 4)
+    lay.box("Metal3", VSS_RIGHT_X - 4, VSS_STUB_Y - 2, EDGE_X, VSS_STUB_Y + 2)
+
+    # interface stubs
+    for x, w in ((VSS_LEFT_X, 8), (VG1_X, 2), (NG1I_X, 2), (VDDF_X, 8), (VB2_X, 2), (NB2I_X, 2),
+                 (VSS_RIGHT_X, 8)):
+        stub(x, w)
+
+
+# -------------------- region B (y 0 to 170, x 400 to 640): follower, sink and the M4 copy
+# interface stubs and port
+STUB_TOP = 175
+VDDB_X, VB4_X, NB4I_X, VSS_TOP_X = 480, 560, 570, 620
+D2_Y, VSS_LEFT_Y = 80, 20
+RFOUT_BOX = (632, 76, 640, 84)
+
+# places
+CC2_X, CC2_Y = 414, D2_Y - CC2_SIDE / 2
+M3_X, M3_Y, M3_GAP = 462, 78, 1.0
+RB3_X, RB3_Y = 456.5, 84
+M4_X, M4_Y = 509, 145
+M4R_X = 566
+R4R_X, R4R_Y = 575, 145.43
+COUT_X, COUT_Y = 576, D2_Y - COUT_SIDE / 2
+S3_X = 512
+VSS_X = 497
+VSS_BUS_Y = 132
+
+
+def draw_sf(lay):
+    # C_c2, top plate from the D2 stub
+    lay.box("Metal3", 395, D2_Y - 1, 405, D2_Y + 1)
+    lay.stack(402, D2_Y - 4, 409, D2_Y + 4, "Metal3", "TopMetal1")
+    lay.box("TopMetal1", 402, D2_Y - 4, CC2_X + 1, D2_Y + 4)
+    lay.pcell("cmim", CC2_X, CC2_Y, w=f"{CC2_SIDE}u", l=f"{CC2_SIDE}u")
+    plate = CC2_X + CC2_SIDE + 0.6
+
+    # M3, eight units in one row
+    units = []
+    x = M3_X
+    for _ in range(M3_UNITS):
+        units.append(lay.mos("nmos", x, M3_Y, M3_W, M3_L, M3_NG))
+        x = units[-1]["activ"][2] + M3_GAP
+    left, right, top = M3_X, units[-1]["activ"][2], units[-1]["activ"][3]
+    for unit in units:
+        lay.sd_bus(unit, 0, M3_Y + 0.45, width=0.8)
+        lay.sd_bus(unit, 1, top - 0.45, width=0.8)
+
+    # G3: gate straps, C_c2 bottom plate
+    gate = units[0]["gate"]
+    lay.box("Metal1", left - 0.7, gate[1], units[-1]["gate"][2], gate[3])
+    lay.box("Metal1", left - 0.7, gate[1], left - 0.2, top + 1.0)
+    lay.vias(0, left - 0.7, top + 0.5, left - 0.2, top + 1.0)
+    lay.box("Metal2", plate + 0.2, top + 0.5, left - 0.2, top + 1.0)
+    lay.box("Metal5", plate - 0.6, top - 0.7, left - 6.5, top + 2.2)
+    lay.stack(plate + 0.2, top - 0.7, left - 6.5, top + 2.2, "Metal2", "Metal5")
+
+    # M3 guard ring
+    ring = (left - 1.6, M3_Y - 1.6, right + 1.6, top + 2.2)
+    lay.tie(ring[0], ring[1], ring[2], ring[1] + 0.6)
+    lay.tie(ring[0], ring[3] - 0.6, ring[2], ring[3])
+    lay.tie(ring[0], ring[1] + 0.6, ring[0] + 0.6, ring[3] - 0.6)
+    lay.tie(ring[2] - 0.6, ring[1] + 0.6, ring[2], ring[3] - 0.6)
+    lay.box("Metal1", ring[0], ring[1], ring[2], ring[1] + 0.6)
+    lay.box("Metal1", ring[0], ring[3] - 0.6, ring[2], ring[3])
+    lay.box("Metal1", ring[0], ring[1], ring[0] + 0.6, ring[3])
+    lay.box("Metal1", ring[2] - 0.6, ring[1], ring[2], ring[3])
+    lay.box("Metal1", ring[2], ring[1], VSS_X + 8, ring[1] + 1.0)
+    lay.stack(VSS_X + 0.5, ring[1], VSS_X + 7.5, ring[1] + 1.0, "Metal1", "Metal3")
+
+    # M3 drains to VDDB, sources to S3
+    lay.vias(1, left, top - 0.85, right, top - 0.05)
+    lay.box("Metal3", left, top - 0.85, right, top + 6)
+    lay.box("Metal3", VDDB_X - 4, top - 0.85, VDDB_X + 4, STUB_TOP)
+    lay.vias(1, left, M3_Y + 0.05, right, M3_Y + 0.85)
+    lay.vias(2, left, M3_Y + 0.05, right, M3_Y + 0.85)
+    lay.box("Metal4", left, M3_Y - 7, COUT_X - 10, M3_Y + 0.85)
+
+    # R_b3 from VDDB to G3
+    cell, trans = lay.pcell("rppd", RB3_X, RB3_Y, w=f"{RB3_W}u", l=f"{RB3_L}u", b="0")
+    low, high = lay.shapes_of(cell, trans, "Metal1")
+    lay.vias(0, *low)
+    lay.box("Metal2", low[0], top + 0.5, low[2], low[3])
+    lay.vias(0, *high)
+    lay.vias(1, *high)
+    lay.box("Metal2", high[0], high[1] - 0.1, high[2], high[3] + 0.1)
+    lay.box("Metal3", high[0], high[1] - 0.1, VDDB_X, high[3] + 0.1)
+
+    # M4 and XM4R in one row over a substrate tie
+    m4 = lay.mos("nmos", M4_X, M4_Y, M4_W, M4_L, M4_NG)
+    m4r = lay.mos("nmos", M4R_X, M4_Y, M4R_W, M4_L, M4R_NG)
+    tie = (M4_X - 0.5, M4_Y - 2.2, M4R_X + 3.5, M4_Y - 1.6)
+    lay.tie(*tie)
+    lay.vias(0, *tie)
+    lay.vias(1, *tie)
+    for dev in (m4, m4r):
+        lay.vias(1, *lay.sd_bus(dev, 0, M4_Y + 0.8, width=1.4))
+    drain = lay.sd_bus(m4, 1, m4["activ"][3] - 1.1, width=1.8)
+    lay.vias(1, *drain)
+    lay.vias(2, *drain)
+    lay.box("Metal4", m4["activ"][0], drain[1], m4["activ"][2], M4_Y + 8)
+    lay.box("Metal4", S3_X, M3_Y - 7, S3_X + 6, M4_Y + 8)
+
+    # M4 gate from VB4
+    gate = m4["gate"]
+    lay.box("Metal1", gate[2], gate[1], VB4_X + 1.5, gate[3])
+    lay.stack(VB4_X - 1.5, gate[1] - 0.5, VB4_X + 1.5, gate[3] + 0.7, "Metal1", "Metal3")
+    lay.box("Metal3", VB4_X - 1, gate[1] - 0.5, VB4_X + 1, STUB_TOP)
+
+    # XM4R gate from NB4I, R_4R from NB4I to NB4D
+    gate = m4r["gate"]
+    lay.box("Metal1", gate[0], gate[1], NB4I_X + 0.6, gate[3])
+    lay.stack(NB4I_X - 0.6, gate[1] - 0.15, NB4I_X + 0.6, gate[1] + 0.85, "Metal1", "Metal3")
+    lay.box("Metal3", NB4I_X - 1, gate[1] - 0.15, NB4I_X + 1, STUB_TOP)
+    cell, trans = lay.pcell("rppd", R4R_X, R4R_Y, w=f"{R4R_W}u", l=f"{R4R_L}u", b="0")
+    low, high = lay.shapes_of(cell, trans, "Metal1")
+    lay.box("Metal1", m4r["strips"][1][0], low[1], low[2], low[3])
+    lay.vias(0, *high)
+    lay.vias(1, *high)
+    lay.box("Metal2", high[0], high[1] - 0.1, high[2], high[3] + 0.1)
+    lay.box("Metal3", NB4I_X - 1, high[1] - 0.1, high[2], high[3] + 0.1)
+
+    # VSS from sources, ties and ring to both stubs
+    lay.box("Metal3", M4_X - 1, VSS_BUS_Y, M4R_X + 1, M4_Y + 1.5)
+    lay.box("Metal3", VSS_X, VSS_BUS_Y, VSS_TOP_X + 4, VSS_BUS_Y + 8)
+    lay.box("Metal3", VSS_TOP_X - 4, VSS_BUS_Y, VSS_TOP_X + 4, STUB_TOP)
+    lay.box("Metal3", VSS_X, VSS_LEFT_Y - 4, VSS_X + 8, VSS_BUS_Y + 8)
+    lay.box("Metal3", 405, VSS_LEFT_Y - 4, VSS_X + 8, VSS_LEFT_Y + 4)
+    lay.box("Metal3", 395, VSS_LEFT_Y - 2, 405, VSS_LEFT_Y + 2)
+
+    # C_out, top plate from S3, bottom plate to RFOUT
+    lay.stack(COUT_X - 18, M3_Y - 7, COUT_X - 10, M3_Y + 1, "Metal4", "TopMetal1")
+    lay.box("TopMetal1", COUT_X - 18, M3_Y - 7, COUT_X + 1, M3_Y + 1)
+    lay.pcell("cmim", COUT_X, COUT_Y, w=f"{COUT_SIDE}u", l=f"{COUT_SIDE}u")
+    x1, y1, x2, y2 = RFOUT_BOX
+    lay.box("Metal5", COUT_X + COUT_SIDE, y1, x2, y2)
+    lay.stack(x1 - 4, y1 - 2, x2, y2 + 2, "Metal5", "TopMetal1")
+
+
+# -------------------- region C (y 170 to 420): bias generator and supply filters
+# interface stubs (Metal3, y 165 to 175): net, x, width
+STUBS = [("VSS", 20, 8), ("VG1", 60, 2), ("NG1I", 70, 2), ("VDDF", 150, 8), ("VB2", 300, 2),
+         ("NB2I", 310, 2), ("VSS", 380, 8), ("VDDB", 480, 8), ("VB4", 560, 2), ("NB4I", 570, 2),
+         ("VSS", 620, 8)]
+VDD_PORT = (300, 404, 320, 420)
+VSS_PORT = (100, 404, 120, 420)
+IBIAS_PORT = (0, 300, 4, 304)
+
+# mirror row
+FINGER_PITCH = 2.0
+MIRROR_X, MIRROR_Y = 232.0, 243.0
+BUS_OFFSET = {"NG1I": 1.5, "NB2I": 2.75, "NB4I": 4.0}
+VDD_TAP = (313, 237, 319.5, 240)
+
+# reference pair and low routing
+PAIR_Y = 193.0
+PAIR_GAP = 1.0
+VSS_BUS = (16, 176, 624, 186)
+LOW_Y = {"NG1I": 188.0, "NB4I": 188.0, "IBIAS": 190.0}
+
+# bias filters: MIM lower left x, resistor centre x (between the two stubs)
+FILTERS = [("VG1", "NG1I", 76.0, 65.0), ("VB2", "NB2I", 392.0, 305.0),
+           ("VB4", "NB4I", 578.0, 565.0)]
+FILTER_CAP_Y = 191.0
+FILTER_R_Y = 181.0
+PLATE_STRAP_Y = (196.0, 200.0)
+
+# supply filters
+ARRAY_Y = 256.0
+CF1_X, CF2_X = 10.0, 338.0
+CAP_GAP = 2.0
+STRAP = 20.0
+RF1_X, RF2_X, RF_Y, RF_SPACE = 230.0, 340.0, 404.0, 3.0
+VDD_TRUNK_X = (300.0, 320.0)
+SUPPLY_DROP = {"VDDF": (145.0, 156.0), "VDDB": (476.0, 484.0)}
+DROP_Y = 188.0
+
+
+def finger_order(counts):
+    """Half the fingers by running deficit, the odd ones in the middle, then the half mirrored."""
+    half = {name: n // 2 for name, n in counts.items()}
+    total = sum(half.values())
+    placed = dict.fromkeys(counts, 0)
+    left = []
+    for i in range(total):
+        name = max(counts, key=lambda d: (i + 1) * half[d] / total - placed[d])
+        placed[name] += 1
+        left.append(name)
+    middle = [name for name, n in counts.items() if n % 2]
+    return left + middle + left[::-1]
+
+
+def gate_line(lay, x1, x2, top):
+    """Poly strap above Activ with a row of contacts and Metal1 over it."""
+    lay.box("GatPoly", x1, top + 0.07, x2, top + 0.55)
+    n = max(1, int((x2 - x1 - 0.3) / 0.36) + 1)
+    pitch = (x2 - x1 - 0.3) / (n - 1) if n > 1 else 0
+    cy = top + 0.34
+    for i in range(n):
+        cx = x1 + 0.15 + i * pitch if n > 1 else (x1 + x2) / 2
+        lay.square("Cont", cx - 0.08, cy - 0.08, 0.16)
+    return lay.box("Metal1", x1, cy - 0.13, x2, cy + 0.13)
+
+
+def stub_x(net):
+    return next(x for name, x, w in STUBS if name == net)
+
+
+def draw_mirror(lay):
+    order = ["dummy"] + finger_order(MIRROR_FINGERS) + ["dummy"]
+    top = MIRROR_Y + MIRROR_W
+    fingers = []
+    for k, name in enumerate(order):
+        cell, trans = lay.pcell("pmos", MIRROR_X + k * FINGER_PITCH, MIRROR_Y,
+                                w=f"{MIRROR_W:g}u", l=f"{MIRROR_L:g}u", ng="1")
+        source, drain = lay.shapes_of(cell, trans, "Metal1")
+        gate = lay.shapes_of(cell, trans, "GatPoly")[0]
+        activ = max(lay.shapes_of(cell, trans, "Activ"), key=lambda b: b[2] - b[0])
+        fingers.append((name, source, drain, gate))
+    left, right = MIRROR_X, activ[2]  # right end of the last finger
+
+    # implant, well and N+ tie rail on VDD
+    lay.box("pSD", left - 0.18, MIRROR_Y - 0.3, right + 0.18, top + 0.3)
+    tie_y1, tie_y2 = MIRROR_Y - 1.3, MIRROR_Y - 0.7
+    lay.tie(left, tie_y1, right, tie_y2, well=True)
+    lay.box("NWell", left - 0.31, tie_y1 - 0.31, right + 0.31, top + 0.31)
+
+    # sources and dummy drains down to the rail
+    for name, source, drain, gate in fingers:
+        for strip in ([source, drain] if name == "dummy" else [source]):
+            lay.box("Metal1", strip[0], tie_y1 + 0.3, strip[2], strip[1] + 0.1)
+
+    # common gate NPG, dummy gates on VDD
+    gate_line(lay, fingers[1][3][0], fingers[-2][3][2], top)
+    for name, source, drain, gate in (fingers[0], fingers[-1]):
+        gate_line(lay, gate[0], gate[2], top)
+        lay.box("Metal1", source[0], top - 0.1, source[0] + 0.53, top + 0.47)
+
+    # XMPD drains join the gate strap
+    for name, source, drain, gate in fingers:
+        if name == "XMPD":
+            lay.box("Metal1", drain[0], top - 0.1, drain[2], top + 0.3)
+
+    # drain buses
+    for net, offset in BUS_OFFSET.items():
+        y = MIRROR_Y + offset
+        lay.box("Metal2", left - 4.5, y - 0.2, right + 4.5, y + 0.2)
+    for name, source, drain, gate in fingers:
+        net = MIRROR_DRAIN.get(name)
+        if net in BUS_OFFSET:
+            cx, y = (drain[0] + drain[2]) / 2, MIRROR_Y + BUS_OFFSET[net]
+            lay.vias(0, cx - 0.145, y - 0.2, cx + 0.145, y + 0.2)
+
+    # NPG tap on the first XMPD drain
+    drain = next(f[2] for f in fingers if f[0] == "XMPD")
+    npg_x = (drain[0] + drain[2]) / 2
+    for k in (0, 1):
+        lay.vias(k, npg_x - 0.145, MIRROR_Y + 0.2, npg_x + 0.145, MIRROR_Y + 0.8)
+
+    # VDD from the trunk
+    x1, y1, x2, y2 = VDD_TAP
+    lay.box("Metal1", x1, y1, x2, tie_y2 - 0.02)
+    lay.stack(x1, y1, x2, y2, "Metal1", "TopMetal1")
+
+    # NG1I leaves at the left end, NB2I down at its stub, NB4I at the right end
+    ng1i_x, nb4i_x = left - 4.0, right + 4.0
+    for net, x in (("NG1I", ng1i_x), ("NB2I", stub_x("NB2I")), ("NB4I", nb4i_x)):
+        y = MIRROR_Y + BUS_OFFSET[net]
+        lay.vias(1, x - 0.5, y - 0.3, x + 0.5, y + 0.3)
+    lay.box("Metal3", ng1i_x - 0.3, LOW_Y["NG1I"] - 0.3, ng1i_x + 0.3, MIRROR_Y + BUS_OFFSET["NG1I"])
+    lay.box("Metal3", nb4i_x - 0.3, LOW_Y["NB4I"] - 0.3, nb4i_x + 0.3, MIRROR_Y + BUS_OFFSET["NB4I"])
+    x = stub_x("NB2I")
+    lay.box("Metal3", x - 1, STUB_Y1, x + 1, MIRROR_Y + BUS_OFFSET["NB2I"])
+    for net, x1, x2 in (("NG1I", stub_x("NG1I"), ng1i_x), ("NB4I", nb4i_x, stub_x("NB4I"))):
+        y = LOW_Y[net]
+        lay.box("Metal2", x1 - 0.5, y - 0.25, x2 + 0.5, y + 0.25)
+        for x in (x1, x2):
+            lay.vias(1, x - 0.5, y - 0.3, x + 0.5, y + 0.3)
+    for net in ("NG1I", "NB4I"):
+        x = stub_x(net)
+        lay.box("Metal3", x - 1, STUB_Y1, x + 1, LOW_Y[net] + 0.3)
+    return npg_x
+
+
+def draw_reference(lay, npg_x):
+    xn = npg_x - 0.15 - (XMNP_L + 0.38)
+    xr = xn - PAIR_GAP - (XMREF_NG * (XMREF_L + 0.38) + 0.3)
+    xmref = lay.mos("nmos", xr, PAIR_Y, XMREF_W, XMREF_L, XMREF_NG)
+    xmnp = lay.mos("nmos", xn, PAIR_Y, XMNP_W, XMNP_L, 1)
+    top = xmref["activ"][3]
+    strap = xmref["gate"]
+
+    # gates joined, XMREF diode
+    lay.box("Metal1", strap[2], strap[1], xmnp["gate"][0], strap[3])
+    drain = xmref["strips"][1]
+    lay.box("Metal1", drain[0], top - 0.1, drain[2], strap[1] + 0.05)
+
+    # sources to a substrate tie, tie to the VSS bus
+    tie_y1, tie_y2 = PAIR_Y - 1.2, PAIR_Y - 0.6
+    lay.tie(xr, tie_y1, xmnp["activ"][2], tie_y2)
+    for dev in (xmref, xmnp):
+        for strip in dev["strips"][0::2]:
+            lay.box("Metal1", strip[0], tie_y1 + 0.3, strip[2], strip[1] + 0.1)
+    lay.box("Metal1", xr, VSS_BUS[1] + 2, xr + 3, tie_y2 - 0.02)
+    lay.stack(xr, VSS_BUS[1] + 2, xr + 3, VSS_BUS[3] - 2, "Metal1", "Metal5")
+
+    # NPG up to the mirror
+    drain = xmnp["strips"][1]
+    cx = (drain[0] + drain[2]) / 2
+    for k in (0, 1):
+        lay.vias(k, cx - 0.145, PAIR_Y + 1.2, cx + 0.145, PAIR_Y + 1.8)
+    lay.box("Metal3", npg_x - 0.2, PAIR_Y + 1.2, npg_x + 0.2, MIRROR_Y + 0.8)
+
+    # IBIAS from its port
+    cy = (strap[1] + strap[3]) / 2
+    tap = xr - 1.2
+    lay.box("Metal1", tap - 0.3, strap[1], strap[0], strap[3])
+    lay.vias(0, tap - 0.3, cy - 0.2, tap + 0.3, cy + 0.2)
+    y = LOW_Y["IBIAS"]
+    lay.box("Metal2", tap - 0.3, y - 0.3, tap + 0.3, cy + 0.2)
+    lay.box("Metal2", IBIAS_PORT[0], y - 0.3, tap + 0.3, y + 0.3)
+    lay.vias(1, IBIAS_PORT[0], y - 0.3, IBIAS_PORT[2], y + 0.3)
+    lay.box("Metal3", IBIAS_PORT[0], y - 0.3, IBIAS_PORT[2], IBIAS_PORT[3])
+
+
+def draw_filters(lay):
+    for out, node, cap_x, res_x in FILTERS:
+        # rppd between the two stubs, node end on the right
+        cell, trans = lay.pcell("rppd", res_x + FILTER_R_L / 2, FILTER_R_Y, 1,
+                                w=f"{FILTER_R_W:g}u", l=f"{FILTER_R_L:g}u", b="0")
+        ends = lay.shapes_of(cell, trans, "Metal1")
+        for end, net in zip(ends, (out, node)):
+            x = stub_x(net)
+            lay.box("Metal1", min(end[0], x - 1), end[1], max(end[2], x + 1), end[3])
+            for k in (0, 1):
+                lay.vias(k, x - 1, end[1] - 0.2, x + 1, end[3] + 0.2)
+
+        # cap: bottom plate to the VSS bus, top plate out to a pad over its stub
+        cell, trans = lay.pcell("cmim", cap_x, FILTER_CAP_Y,
+                                w=f"{FILTER_C_SIDE:g}u", l=f"{FILTER_C_SIDE:g}u")
+        plate = lay.shapes_of(cell, trans, "TopMetal1")[0]
+        bottom = lay.shapes_of(cell, trans, "Metal5")[0]
+        lay.box("Metal5", bottom[0], VSS_BUS[3] - 1, min(bottom[2], VSS_BUS[2]), bottom[1] + 1)
+        x = stub_x(out)
+        y1, y2 = PLATE_STRAP_Y
+        lay.box("TopMetal1", x - 3, y1, plate[0] + 2, y2)
+        lay.vias(4, x - 3, y1 - 1, x + 3, y2 + 1)
+        lay.stack(x - 3, y1 - 1, x + 3, y2 + 1, "Metal3", "Metal5")
+        lay.box("Metal3", x - 1, STUB_Y1, x + 1, y2 + 1)
+        if any(a <= bottom[0] and bottom[2] <= b for a, b in array_spans()):
+            lay.box("Metal5", bottom[0], bottom[3] - 1, bottom[2], ARRAY_Y)
+
+
+def array_spans():
+    """Metal5 x extent of C_F1 and C_F2."""
+    return [(x0 - 0.6, x0 + (columns - 1) * (side + CAP_GAP) + side + 0.6)
+            for x0, side, columns in ((CF1_X, CF1_SIDE, CF1_COLUMNS), (CF2_X, CF2_SIDE, CF2_COLUMNS))]
+
+
+def draw_cap_array(lay, x0, side, count, columns):
+    pitch = side + CAP_GAP
+    rows = -(-count // columns)
+    plates = {}
+    for i in range(count):
+        r, c = divmod(i, columns)
+        cell, trans = lay.pcell("cmim", x0 + c * pitch, ARRAY_Y + r * pitch,
+                                w=f"{side:g}u", l=f"{side:g}u")
+        plates[r, c] = lay.shapes_of(cell, trans, "TopMetal1")[0]
+    lay.box("Metal5", x0 - 0.6, ARRAY_Y - 0.6, x0 + (columns - 1) * pitch + side + 0.6,
+            ARRAY_Y + (rows - 1) * pitch + side + 0.6)
+
+    # top plates joined in both directions
+    for (r, c), p in plates.items():
+        xc, yc = (p[0] + p[2]) / 2, (p[1] + p[3]) / 2
+        if (r, c + 1) in plates:
+            lay.box("TopMetal1", p[2], yc - STRAP / 2, plates[r, c + 1][0], yc + STRAP / 2)
+        if (r + 1, c) in plates:
+            lay.box("TopMetal1", xc - STRAP / 2, p[3], xc + STRAP / 2, plates[r + 1, c][1])
+    return plates
+
+
+def draw_supply_resistors(lay, x0, count, w, l):
+    for i in range(count):
+        x = x0 + i * (w + RF_SPACE)
+        lay.pcell("rppd", x, RF_Y, w=f"{w:g}u", l=f"{l:g}u", b="0")
+        lay.box("Metal1", x + 0.02, RF_Y - 3.0, x + w - 0.02, RF_Y - 0.13)
+        lay.box("Metal1", x + 0.02, RF_Y + l + 0.13, x + w - 0.02, RF_Y + l + 3.0)
+        lay.stack(x, RF_Y - 3.0, x + w, RF_Y - 1.0, "Metal1", "TopMetal1")
+        lay.stack(x, RF_Y + l + 1.0, x + w, RF_Y + l + 3.0, "Metal1", "TopMetal1")
+    return x0 + (count - 1) * (w + RF_SPACE) + w
+
+
+def draw_supply(lay):
+    cf1 = draw_cap_array(lay, CF1_X, CF1_SIDE, CF1_COUNT, CF1_COLUMNS)
+    cf2 = draw_cap_array(lay, CF2_X, CF2_SIDE, CF2_COUNT, CF2_COLUMNS)
+    rf1_end = draw_supply_resistors(lay, RF1_X, RF1_COUNT, RF1_W, RF1_L)
+    rf2_end = draw_supply_resistors(lay, RF2_X, RF2_COUNT, RF2_W, RF2_L)
+
+    # VDDF and VDDB bars from the resistors onto the top row of plates
+    top_cf1 = max(p[3] for p in cf1.values())
+    top_cf2 = max(p[3] for p in cf2.values())
+    lay.box("TopMetal1", RF1_X - 2, top_cf1 - 5, rf1_end + 2, RF_Y - 1.0)
+    lay.box("TopMetal1", RF2_X - 2, top_cf2 - 5, rf2_end + 2, RF_Y - 1.0)
+
+    # VDD bar over the resistors' far ends, trunk down to the mirror
+    lay.box("TopMetal1", RF1_X - 2, RF_Y + 2.0, rf2_end + 2, VDD_PORT[3])
+    lay.box("TopMetal1", VDD_TRUNK_X[0], VDD_TAP[1], VDD_TRUNK_X[1], VDD_PORT[3])
+
+    # supply drops from the bottom row of plates to the stubs
+    for net, (x1, x2) in SUPPLY_DROP.items():
+        x = stub_x(net)
+        lay.box("TopMetal1", x1, DROP_Y, x2, ARRAY_Y + 6)
+        lay.stack(x - 4, DROP_Y, x + 4, DROP_Y + 8, "Metal3", "TopMetal1")
+        lay.box("Metal3", x - 4, STUB_Y1, x + 4, DROP_Y + 8)
+
+
+def draw_bias(lay):
+    # stubs and the VSS bus
+    for net, x, w in STUBS:
+        lay.box("Metal3", x - w / 2, STUB_Y1, x + w / 2, STUB_Y2)
+    x1, y1, x2, y2 = VSS_BUS
+    lay.box("Metal5", x1, y1, x2, y2)
+    for net, x, w in STUBS:
+        if net == "VSS":
+            lay.box("Metal3", x - w / 2, STUB_Y1, x + w / 2, y2)
+            lay.stack(x - w / 2, y1 + 0.5, x + w / 2, y2 - 0.5, "Metal3", "Metal5")
+
+    npg_x = draw_mirror(lay)
+    draw_reference(lay, npg_x)
+    draw_filters(lay)
+    draw_supply(lay)
+
+    # VSS port onto the C_F1 bottom plates
+    x1, y1, x2, y2 = VSS_PORT
+    lay.vias(4, x1, y1, x2, y2)
+    lay.box("Metal5", x1, y1 - 7, x2, y1)
+    return {"VDD": VDD_PORT, "VSS": VSS_PORT, "IBIAS": IBIAS_PORT}
+
+
+# ports: layer and box, labelled in the top cell
+PORTS = {
+    "RFIN": ("TopMetal1", (0, 76, 8, 84)), "RFOUT": ("TopMetal1", RFOUT_BOX),
+    "IN_A": ("TopMetal1", (IN_A_X, 0, IN_A_X + PAD, PAD)), "SRC1": ("TopMetal1", (SRC1_X, 0, SRC1_X + PAD, PAD)),
+    "LS_B": ("TopMetal1", (LS_B_X, 0, LS_B_X + PAD, PAD)), "D1T": ("TopMetal1", (D1T_X, 0, D1T_X + PAD, PAD)),
+    "D1": ("TopMetal1", (D1_X, 0, D1_X + PAD, PAD)), "D2T": ("TopMetal1", (D2T_X, 0, D2T_X + PAD, PAD)),
+    "D2": ("TopMetal1", (D2_X, 0, D2_X + PAD, PAD)),
+    "VDD": ("TopMetal1", VDD_PORT), "VSS": ("TopMetal1", VSS_PORT), "IBIAS": ("Metal3", IBIAS_PORT),
+}
+
+
 def build(out):
     lay = Layout("lna_core")
+    draw_rf(lay)
+    draw_sf(lay)
+    draw_bias(lay)
+    for name, (layer, box) in PORTS.items():
+        lay.label(layer, name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, box)
     lay.ly.write(out)
 
 

@@ -18,8 +18,8 @@ class Scale(unittest.TestCase):
             lines, count = cpara.scale(fh.readlines())
         self.assertEqual(count, 3)
         text = "".join(lines)
-        self.assertIn("Cw0 B D {9.33e-18*cap_cpara}\n", text)
-        self.assertIn("Cw2 T VSS {2.87282e-15*cap_cpara}\n", text)
+        self.assertIn("Cw0 B D 9.33e-18 m={cap_cpara}\n", text)
+        self.assertIn("Cw2 T VSS 2.87282e-15 m={cap_cpara}\n", text)
         # devices and the subcircuit lines pass unchanged
         self.assertIn("X3 T B cap_cmim l=10u w=10u\n", text)
         self.assertIn(".ends proto\n", text)

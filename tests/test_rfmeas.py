@@ -228,6 +228,25 @@ class Files(unittest.TestCase):
         out = rfmeas.bench_function(self.d)
         self.assertAlmostEqual(out["gain_db"], 20 * math.log10(4), delta=0.02)
 
+    def test_p1db_end_to_end(self):
+        # gain 10 dB, then 9.5 dB at -20 dBm and 8.5 dB at -15 dBm: 1 dB down at -17.5 dBm
+        pins, gains = [-30, -25, -20, -15, -10], [10, 10, 9.5, 8.5, 7]
+        t = [x * 1e-12 for x in range(0, 4001)]
+        with open(os.path.join(self.d, "p1db.txt"), "w") as fh:
+            for pin, g in zip(pins, gains):
+                a = rfmeas.dbm_to_emf(pin) / 2 * 10 ** (g / 20)
+                write(os.path.join(self.d, f"p{pin}.txt"), [[x, a * math.sin(2 * math.pi * 6e9 * x)] for x in t])
+                fh.write(f"{pin} p{pin}.txt 2e-9\n")
+        out = rfmeas.bench_p1db(self.d)
+        self.assertAlmostEqual(out["ip1db_dbm"], -17.5, delta=0.05)
+        self.assertAlmostEqual(out["gain_small_db"], 10, delta=0.05)
+
+    def test_p1db_missing_drive_file(self):
+        with open(os.path.join(self.d, "p1db.txt"), "w") as fh:
+            fh.write("-30 p1db_-30.txt 2e-9\n")
+        with self.assertRaises(MeasureError):
+            rfmeas.bench_p1db(self.d)
+
     def test_p1db_listing_garbled(self):
         with open(os.path.join(self.d, "p1db.txt"), "w") as fh:
             fh.write("-30 p1db_-30.txt\n")
