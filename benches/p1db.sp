@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames=0
 shell rm -f p1db.txt
 save v(p2)
-foreach pin -36 -34 -32 -30 -28 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0
+foreach pin -34 -30 -27 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -12 -10 -7 -4
   setplot const
   let a = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
   alter @vs[sin] = [ 0 $&a 6e9 ]

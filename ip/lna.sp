@@ -2,7 +2,7 @@
 .subckt lna RFIN RFOUT VDD VSS IBIAS
 xcore RFIN RFOUT VDD VSS IBIAS IN_A SRC1 LS_B D1T D1 D2T D2 lna_core
 * L1: series line of the T-match
-xl1 IN_A SRC1 ind_q10 l=0.41n
+xl1 IN_A SRC1 ind_q10 l=0.43n
 * L_s: T-match shunt; R_p(3.1 GHz) = 500 ohm with R_s
 xls SRC1 LS_B ind_q10 l=5.8n
 * L_D1: common-gate peaking

@@ -30,7 +30,7 @@ XR2R NB2I NB2D VSS rppd w=0.5u l=2.2u b=0
 
 * VB4: copy of M4 at its VDS, 50 uA for 6.5 mA
 * 3.67 um set in simulation against M4's 7.5 um fingers (plain ratio 3.0 um).
-XM4R NB4D NB4I VSS VSS sg13_lv_nmos w=3.67u l=0.3u ng=1
+XM4R NB4D NB4I VSS VSS sg13_lv_nmos w=3.67u l=0.2u ng=1
 XR4R NB4I NB4D VSS rppd w=0.5u l=5.7u b=0
 
 * output filters, 2 kohm and 5.05 pF, 16 MHz

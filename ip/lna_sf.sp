@@ -11,7 +11,8 @@ XCc2 D2 G3 cap_cmim w=36.5u l=36.5u
 XRb3 VDDB G3 VSS rppd w=0.5u l=19u b=0
 
 * M3: 6.5 mA, 8 units of 5 x 2 um (80 um)
-* 6.5 mA, not 5 mA: the follower's current sets the compression point at ff_cold_low.
+* 6.5 mA, not 5 mA: at 5 mA the follower set the compression point at ff_cold_low; above
+* 6.5 mA the gain stage's input sets it (7.7 mA gained 0.2 dB).
 XM3_1 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XM3_2 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XM3_3 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
@@ -21,9 +22,9 @@ XM3_6 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XM3_7 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XM3_8 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 
-* M4: sink, 390 um of 7.5 um fingers, l = 0.3 um, 17 uA/um
-* Wide and short for a low VDSAT: 66 mV over it at ss_hot.
-XM4 S3 VB4 VSS VSS sg13_lv_nmos w=390u l=0.3u ng=52
+* M4: sink, 390 um of 7.5 um fingers, l = 0.2 um, 17 uA/um
+* Wide and short for a low VDSAT at ss_hot.
+XM4 S3 VB4 VSS VSS sg13_lv_nmos w=390u l=0.2u ng=52
 
 * output block, 3.0 pF; bottom plate on the low-impedance RFOUT side
 XCout S3 RFOUT cap_cmim w=44.7u l=44.7u

@@ -16,7 +16,7 @@ RR_W, RR_L = 2, 3.87
 R2R_W, R2R_L = 0.5, 2.2
 # lna_sf and the M4 copy
 M3_W, M3_L, M3_NG, M3_UNITS = 10, 0.13, 5, 8
-M4_W, M4_L, M4_NG = 390, 0.3, 52
+M4_W, M4_L, M4_NG = 390, 0.2, 52
 M4R_W, M4R_NG = 3.67, 1
 RB3_W, RB3_L = 0.5, 19
 R4R_W, R4R_L = 0.5, 5.7
@@ -155,6 +155,9 @@ class Layout:
         gates = sorted({b for b in self.shapes_of(cell, trans, "GatPoly")}, key=lambda b: b[0])
         top = activ[3]
         gx1, gx2 = gates[0][0], gates[-1][2]
+        if gx2 - gx1 < 0.30:
+            # one short finger: widen the strap so that poly and Metal1 enclose a contact
+            gx1, gx2 = (gx1 + gx2) / 2 - 0.15, (gx1 + gx2) / 2 + 0.15
         self.box("GatPoly", gx1, top + 0.07, gx2, top + 0.55)
         for g in gates:
             self.box("GatPoly", g[0], g[3] - 0.01, g[2], top + 0.10)
@@ -186,14 +189,23 @@ class Layout:
                 self.square("Cont", (x1 + x2) / 2 - 0.08, y1 + 0.07 + i * pitch, 0.16)
         return self.box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
 
+    def strip_via(self, cx, y1, y2):
+        """Via1 on a source or drain strip centred at cx. The Metal1 pad is only 0.21 wide because
+        a wider one couples noticeably to the neighbouring strips."""
+        self.box("Metal1", cx - 0.105, y1, cx + 0.105, y2)
+        self.box("Metal2", cx - 0.145, y1, cx + 0.145, y2)
+        n = max(1, int((y2 - y1 - 0.29) / 0.48 + 1e-6) + 1)
+        y0 = (y1 + y2) / 2 - ((n - 1) * 0.48 + 0.19) / 2
+        for j in range(n):
+            self.square("Via1", cx - 0.095, y0 + j * 0.48, 0.19)
+
     def sd_bus(self, dev, which, y, width=0.30, layer="Metal2"):
         """Via1 on every source (which = 0) or drain (which = 1) strip at height y, joined by a
         Metal2 bus across the device."""
         picked = dev["strips"][which::2]
         h = width / 2
         for s in picked:
-            cx = (s[0] + s[2]) / 2
-            self.vias(0, cx - 0.145, y - h, cx + 0.145, y + h)
+            self.strip_via((s[0] + s[2]) / 2, y - h, y + h)
         x1, x2 = picked[0][0] - 0.065, picked[-1][2] + 0.065
         if x2 - x1 < 0.6:
             x1, x2 = (x1 + x2) / 2 - 0.3, (x1 + x2) / 2 + 0.3
@@ -201,28 +213,28 @@ class Layout:
 
 
 # -------------------- region A (y 0 to 170, x 0 to 400): common-gate and common-source stages with the M1 and M2 copies
-# placement
+# placement: the signal chain M1, C_c1, M2 runs along the bottom edge towards C_c2 in region B
 ROW_PITCH = 2.0
 GUARD_WIDTH = 0.5
-ROW1_X, ROW1_Y = 81.34, 23
-ROW2_X, ROW2_Y = 280, 50
-CIN_X, CIN_Y = 10, 63
-CB_X, CB1_Y, CB2_Y = 78, 42, 104
-CC1_X, CC1_Y = 228, 34
-RS_X, RS_Y = 124, 10
-RD1_X, RD2_X, RD_Y = 200, 320, 10
-RB2_X, RB2_Y = 266, 57
-G2_X = 262
-VDDF_Y = 11
+ROW1_X, ROW1_Y = 262.68, 19.5
+ROW2_X, ROW2_Y = 377, 12
+CIN_X, CIN_Y = 10, 10
+CB_X, CB1_Y, CB2_Y = 250, 36, 98
+CC1_X, CC1_Y = 314, 9.5
+RS_X, RS_Y = 271.5, 9.8
+RD1_X, RD1_Y = 243, 10.0
+RD2_X, RD2_Y = 357, 9.5
+RB2_X, RB2_Y = 375.5, 18
+VB2_Y, NB2I_Y = 48, 51
+VG1_Y, VSS_LEFT_Y, VDDF_Y = 96, 120, 161
 
 # interface
-STUB_Y1, STUB_Y2, EDGE_X = 165, 175, 405
+STUB_Y1, STUB_Y2 = 165, 175
 VSS_LEFT_X, VG1_X, NG1I_X, VDDF_X = 20, 60, 70, 150
 VB2_X, NB2I_X, VSS_RIGHT_X = 300, 310, 380
-D2_STUB_Y, VSS_STUB_Y = 80, 20
 PAD = 8
-RFIN_Y, IN_A_X, SRC1_X, LS_B_X = 76, 40, 100, 140
-D1T_X, D1_X, D2T_X, D2_X = 200, 240, 320, 360
+RFIN_Y, IN_A_X, SRC1_X, LS_B_X = 22, 42, 258, 270
+D1T_X, D1_X, D2T_X, D2_X = 282, 317, 357, 391
 
 
 def draw_rf(lay):
@@ -248,11 +260,17 @@ def draw_rf(lay):
 
     def strip_vias(strip, y1, y2, upper=1):
         cx = centre(strip)
-        for k in range(upper):
-            lay.vias(k, cx - 0.145, y1, cx + 0.145, y2)
+        lay.strip_via(cx, y1, y2)
+        if upper > 1:
+            lay.vias(1, cx - 0.145, y1, cx + 0.145, y2)
 
     def stub(x, w):
         lay.box("Metal3", x - w / 2, STUB_Y1, x + w / 2, STUB_Y2)
+
+    def coil_pad(x, lower, width=4.0):
+        """TopMetal1 pad with a small stack from `lower` in its upper half."""
+        lay.box("TopMetal1", x, 0, x + PAD, PAD)
+        lay.stack(x + (PAD - width) / 2, 5.8, x + (PAD + width) / 2, 7.8, lower, "TopMetal1")
 
     # M1 row: dummy, 10 units, replica XMR, 10 units, dummy
     row = [lay.mos("nmos", ROW1_X + i * ROW_PITCH, ROW1_Y, M1_W, M1_L, M1_NG) for i in range(M1_UNITS + 3)]
@@ -260,7 +278,6 @@ def draw_rf(lay):
     units = [d for d in row[1:-1] if d is not replica]
     y0 = ROW1_Y
     top = replica["activ"][3]
-    finger = top - y0
     row_x1, row_x2 = row[0]["activ"][0], row[-1]["activ"][2]
     xr = centre(replica["strips"][1])
     gate = replica["gate"]
@@ -275,13 +292,15 @@ def draw_rf(lay):
     ring1 = (row_x1 - 3, rr_y - 1.6, row_x2 + 3, r1_y + R1R_L + 2.1)
     ring(*ring1)
 
-    # sources, drains and gates of the units
+    # sources low, drains in the middle, gates on top, each on its own level
     for d in units:
         for s in d["strips"][0::2]:
-            strip_vias(s, y0, y0 + 0.4 * finger)
+            strip_vias(s, y0 + 0.05, y0 + 0.45)
+            lay.box("Metal2", centre(s) - 0.145, y0 - 0.1, centre(s) + 0.145, y0 + 0.1)
         for s in d["strips"][1::2]:
-            strip_vias(s, top - 0.95, top - 0.05, upper=2)
-        lay.vias(0, d["gate"][0], top + 0.195, d["gate"][2], top + 0.485)
+            strip_vias(s, y0 + 1.0, y0 + 1.5, upper=2)
+        lay.box("Metal1", d["gate"][0], d["gate"][1], d["gate"][2], top + 1.1)
+        lay.vias(0, d["gate"][0], top + 0.8, d["gate"][2], top + 1.1)
 
     # dummies: every terminal on the ring
     for d in (row[0], row[-1]):
@@ -290,28 +309,34 @@ def draw_rf(lay):
     # SRC1 strap and pad
     s1 = units[0]["strips"][0][0] - 0.065
     s2 = units[-1]["strips"][-1][2] + 0.065
-    lay.box("Metal2", s1, y0 - 2.5, s2, y0 + 0.4 * finger)
-    lay.box("Metal2", SRC1_X, 0, SRC1_X + PAD, y0 - 2.0)
-    lay.stack(SRC1_X, 0, SRC1_X + PAD, PAD, "Metal2", "TopMetal1")
+    lay.box("Metal2", s1, y0 - 2.5, s2, y0)
+    lay.box("Metal2", SRC1_X + 6.7, 5.8, SRC1_X + 9.7, y0 - 2.5)
+    lay.box("Metal2", SRC1_X + 2.5, 5.8, SRC1_X + 9.7, 7.8)
+    coil_pad(SRC1_X, "Metal2", 3.0)
 
-    # D1 strap to C_c1 and the D1 pad
-    d1 = units[0]["strips"][1][0] - 0.065
-    lay.box("Metal3", d1, top - 0.95, D1_X + PAD, top + 1.6)
-    lay.stack(D1_X, top - 5, D1_X + PAD, top + 3, "Metal3", "TopMetal1")
-    lay.box("TopMetal1", D1_X, 0, D1_X + PAD, CC1_Y + 1)
+    # D1 bus on Metal3, up at its right end and over to C_c1 on TopMetal1
+    d1 = centre(units[0]["strips"][1]) - 0.145
+    d1_end = row_x2 - 0.4
+    lay.box("Metal3", d1, y0 + 0.95, d1_end, y0 + 1.55)
+    lay.stack(d1_end - 1.0, y0 + 0.925, d1_end, y0 + 1.575, "Metal3", "TopMetal1")
+    lay.box("TopMetal1", d1_end - 1.4, y0 + 0.25, CC1_X + 1, y0 + 2.25)
     cmim(CC1_X, CC1_Y, CC1)
+    lay.box("TopMetal1", D1_X, 0, D1_X + PAD, PAD)
+    lay.box("TopMetal1", D1_X + 3, 0, D1_X + 5, CC1_Y + 1)
 
-    # VG1 gate bus, left half to the VG1 trunk, right half up and over by Metal4
+    # VG1 gate bus in two halves, joined over the replica on Metal3
     left, right = units[:M1_UNITS // 2], units[M1_UNITS // 2:]
-    lay.box("Metal2", VG1_X - 1, top + 0.195, left[-1]["gate"][2], top + 1.0)
-    riser = row_x2 + 0.8
-    lay.box("Metal2", right[0]["gate"][0], top + 0.195, riser + 0.8, top + 1.0)
-    lay.box("Metal2", riser, top + 0.195, riser + 0.8, top + 4.6)
-    lay.stack(riser, top + 3.8, riser + 0.8, top + 4.6, "Metal2", "Metal4")
-    lay.box("Metal4", VG1_X - 1, top + 3.8, riser + 0.8, top + 4.6)
-    lay.box("Metal3", VG1_X - 1, top + 0.195, VG1_X + 1, STUB_Y2)
-    lay.vias(1, VG1_X - 1, top + 0.195, VG1_X + 1, top + 1.0)
-    lay.vias(2, VG1_X - 1, top + 3.8, VG1_X + 1, top + 4.6)
+    vg1_x = row_x1 - 1.68
+    lay.box("Metal2", vg1_x, top + 0.8, left[-1]["gate"][2], top + 1.1)
+    lay.box("Metal2", right[0]["gate"][0], top + 0.8, right[-1]["gate"][2], top + 1.1)
+    for x in (left[-1]["gate"][2] - 0.4, right[0]["gate"][0]):
+        lay.vias(1, x, top + 0.8, x + 0.4, top + 1.1)
+    lay.box("Metal3", left[-1]["gate"][2] - 0.4, top + 0.8, right[0]["gate"][0] + 0.4, top + 1.1)
+
+    # VG1 up to the C_B plates
+    lay.box("Metal2", vg1_x, top + 0.8, vg1_x + 0.6, ring1[3] + 2.7)
+    lay.stack(vg1_x - 0.4, ring1[3] + 0.7, vg1_x + 1.6, ring1[3] + 2.7, "Metal2", "TopMetal1")
+    lay.box("TopMetal1", vg1_x - 0.4, ring1[3] + 0.7, vg1_x + 1.6, CB1_Y + 1.5)
 
     # replica: source down to XRR, gate and drain up to XR1R
     for s in replica["strips"][0::2]:
@@ -326,54 +351,60 @@ def draw_rf(lay):
 
     # NG1I from XR1R to its trunk
     lay.box("Metal1", xr - 3.6, r1_low[1], gate[2], r1_low[3])
-    lay.stack(xr - 3.6, top + 2.2, xr - 2.4, top + 3.2, "Metal1", "Metal3")
-    lay.box("Metal3", NG1I_X - 1, top + 2.2, xr - 2.4, top + 3.2)
+    lay.stack(xr - 3.6, top + 2.2, xr - 2.4, top + 3.2, "Metal1", "Metal4")
+    lay.box("Metal4", NG1I_X - 1, top + 2.2, xr - 2.4, top + 3.2)
+    lay.stack(NG1I_X - 1, top + 2.2, NG1I_X + 1, top + 3.2, "Metal3", "Metal4")
     lay.box("Metal3", NG1I_X - 1, top + 2.2, NG1I_X + 1, STUB_Y2)
 
-    # C_B1, C_B2 on VG1, bottom plates on VSS and the M1 ring
+    # C_B1, C_B2 above the row: top plates on VG1, bottom plates on VSS
     cmim(CB_X, CB1_Y, CB)
     cmim(CB_X, CB2_Y, CB)
-    lay.box("Metal5", CB_X, CB1_Y + CB, CB_X + CB, CB2_Y)
-    lay.box("TopMetal1", CB_X + 20, CB1_Y + CB - 1, CB_X + 36, CB2_Y + 1)
-    lay.stack(VG1_X - 4, 70, VG1_X + 4, 78, "Metal3", "TopMetal1")
-    lay.box("TopMetal1", VG1_X - 4, 70, CB_X + 0.5, 78)
-    lay.stack(CB_X + 4, ring1[3] - GUARD_WIDTH, CB_X + 20, ring1[3] + 1.5, "Metal1", "Metal5")
-    lay.box("Metal5", CB_X + 4, ring1[3] - GUARD_WIDTH, CB_X + 20, CB1_Y)
+    lay.box("Metal5", CB_X - 0.6, CB1_Y + CB, CB_X + 13, CB2_Y)
+    lay.box("TopMetal1", CB_X + 15, CB1_Y + CB - 1, CB_X + 45, CB2_Y + 1)
+    lay.box("Metal3", VG1_X - 1, VG1_Y - 0.8, VG1_X + 1, STUB_Y2)
+    lay.stack(VG1_X - 1, VG1_Y - 0.8, VG1_X + 1, VG1_Y + 0.8, "Metal3", "Metal4")
+    lay.box("Metal4", VG1_X - 1, VG1_Y - 0.8, CB_X + 35, VG1_Y + 0.8)
+    lay.stack(CB_X + 25, VG1_Y - 0.8, CB_X + 35, VG1_Y + 0.8, "Metal4", "TopMetal1")
 
-    # VSS from the left stub to the cap plates
-    lay.box("Metal3", VSS_LEFT_X - 4, 108, VSS_LEFT_X + 4, STUB_Y2)
-    lay.vias(2, VSS_LEFT_X - 4, 108, VSS_LEFT_X + 4, 116)
-    lay.box("Metal4", VSS_LEFT_X - 4, 108, CB_X - 2, 116)
-    lay.vias(3, CB_X - 10, 108, CB_X - 2, 116)
-    lay.box("Metal5", CB_X - 10, 108, CB_X, 116)
+    # VSS: left stub to the cap plates, ring top to C_B1
+    lay.box("Metal3", VSS_LEFT_X - 4, VSS_LEFT_Y - 4, VSS_LEFT_X + 4, STUB_Y2)
+    lay.stack(VSS_LEFT_X - 4, VSS_LEFT_Y - 4, VSS_LEFT_X + 4, VSS_LEFT_Y + 4, "Metal3", "Metal4")
+    lay.box("Metal4", VSS_LEFT_X - 4, VSS_LEFT_Y - 4, CB_X + 7, VSS_LEFT_Y + 4)
+    lay.stack(CB_X, VSS_LEFT_Y - 4, CB_X + 7, VSS_LEFT_Y + 4, "Metal4", "Metal5")
+    lay.stack(CB_X + 15, ring1[3] - GUARD_WIDTH, CB_X + 25, ring1[3] + 1.5, "Metal1", "Metal5")
+    lay.box("Metal5", CB_X + 15, ring1[3] - GUARD_WIDTH, CB_X + 25, CB1_Y)
 
     # C_in between RFIN and IN_A
     cmim(CIN_X, CIN_Y, CIN)
     lay.box("TopMetal1", 0, RFIN_Y, CIN_X + 0.5, RFIN_Y + PAD)
-    lay.box("Metal5", IN_A_X, 0, IN_A_X + PAD, CIN_Y)
-    lay.vias(4, IN_A_X, 0, IN_A_X + PAD, PAD)
+    lay.box("TopMetal1", IN_A_X, 0, IN_A_X + PAD, PAD)
+    lay.vias(4, CIN_X + CIN, 5.0, CIN_X + CIN + 2.5, 7.9)
+    lay.box("Metal5", CIN_X + CIN, 5.0, CIN_X + CIN + 2.5, CIN_Y)
 
-    # R_s from LS_B to the M1 ring
+    # R_s under the ring; its 3.5 mA returns up the ring's left side to C_B1's plate
     rs_low, rs_high = rppd(RS_X, RS_Y, RS_W, RS_L)
-    lay.box("Metal1", RS_X, rs_high[1], RS_X + 6, ring1[1] + GUARD_WIDTH)
-    lay.box("Metal1", LS_B_X, 0, LS_B_X + PAD, rs_low[3])
-    lay.stack(LS_B_X, 0, LS_B_X + PAD, PAD, "Metal1", "TopMetal1")
+    lay.box("Metal1", LS_B_X + 2, 5.8, LS_B_X + 6, rs_low[3])
+    coil_pad(LS_B_X, "Metal1")
+    lay.box("Metal1", ring1[0] - 6, rs_high[1], ring1[2], ring1[1] + GUARD_WIDTH)
+    lay.box("Metal1", ring1[0] - 6, rs_high[1], ring1[0], CB1_Y)
+    lay.stack(ring1[0] - 6, CB1_Y - 5, ring1[0], CB1_Y, "Metal1", "Metal5")
 
-    # wide return of R_s's 2.5 mA to the cap plates
-    lay.box("Metal1", ring1[2] - GUARD_WIDTH, rs_high[1], ring1[2] + 8, ring1[3] + 1.5)
-    lay.stack(ring1[2] - 16, ring1[3] - GUARD_WIDTH, ring1[2] + 6, ring1[3] + 1.5, "Metal1", "Metal5")
-    lay.box("Metal5", ring1[2] - 16, ring1[3] - GUARD_WIDTH, ring1[2] + 6, CB1_Y)
-
-    # R_D1, R_D2 from VDDF to D1T, D2T
-    lay.box("Metal3", VDDF_X - 4, STUB_Y1 - 5, VDDF_X + 4, STUB_Y2)
-    lay.vias(2, VDDF_X - 4, STUB_Y1 - 5, VDDF_X + 4, STUB_Y1 + 3)
-    lay.box("Metal4", VDDF_X - 4, VDDF_Y, VDDF_X + 4, STUB_Y1 + 3)
-    lay.box("Metal4", VDDF_X - 4, VDDF_Y, RD2_X + RD2_W, VDDF_Y + 8)
-    for x, w, l, pad in ((RD1_X, RD1_W, RD1_L, D1T_X), (RD2_X, RD2_W, RD2_L, D2T_X)):
-        low, high = rppd(x, RD_Y, w, l)
-        lay.stack(x, high[1], x + w, max(high[3], VDDF_Y) + 2, "Metal1", "Metal4")
-        lay.box("Metal1", pad, 0, pad + PAD, low[3])
-        lay.stack(pad, 0, pad + PAD, PAD, "Metal1", "TopMetal1")
+    # R_D1, R_D2 with VDDF from above; D1T runs under the pads to R_D1 left of the ring
+    lay.box("Metal3", VDDF_X - 4, VDDF_Y - 3, VDDF_X + 4, STUB_Y2)
+    lay.stack(VDDF_X - 4, VDDF_Y - 3, VDDF_X + 4, VDDF_Y + 3, "Metal3", "Metal4")
+    lay.box("Metal4", VDDF_X - 4, VDDF_Y - 3, RD2_X + RD2_W - 1, VDDF_Y + 3)
+    for x, y, w, l, pad in ((RD1_X, RD1_Y, RD1_W, RD1_L, D1T_X), (RD2_X, RD2_Y, RD2_W, RD2_L, D2T_X)):
+        low, high = rppd(x, y, w, l)
+        mid = x + w / 2
+        lay.stack(mid - 1, low[1], mid + 1, low[3], "Metal1", "Metal4")
+        lay.box("Metal4", mid - 1, 1.0, mid + 1, low[3])
+        lay.box("Metal4", min(mid, pad + 4) - 1, 1.0, max(mid, pad + 4) + 1, 3.0)
+        lay.box("Metal4", pad + 3, 1.0, pad + 5, 7.8)
+        coil_pad(pad, "Metal4", 2.0)
+        lay.box("Metal1", high[0], high[1], high[2], high[3] + 1.6)
+        lay.stack(x + 2, high[1], x + w - 2, high[3] + 1.6, "Metal1", "Metal3")
+        lay.box("Metal3", x + 2, high[1], x + w - 2, VDDF_Y + 3)
+        lay.stack(x + 2, VDDF_Y - 3, x + w - 2, VDDF_Y + 3, "Metal3", "Metal4")
 
     # M2 row: 7 units and the copy XM2R beside them
     row2 = [lay.mos("nmos", ROW2_X + i * ROW_PITCH, ROW2_Y, M2_W, M2_L, M2_NG) for i in range(M2_UNITS)]
@@ -411,44 +442,48 @@ def draw_rf(lay):
         lay.box("Metal1", a[-1][0], y2 - 0.6, b[0][2], y2)
     lay.box("Metal1", devices[0][0][0], ring2[1], devices[-1][0][2], y2 - 0.6)
 
-    # D2 strap to the D2 pad and the A-B stub
+    # D2 bus on Metal3, up beside XM2R and over to C_c2 and the D2 pad on TopMetal1
     for d in row2:
         for s in d["strips"][1::2]:
-            strip_vias(s, top2 - 0.95, top2 - 0.05, upper=2)
-        lay.vias(0, d["gate"][0], top2 + 0.195, d["gate"][2], top2 + 0.485)
-    lay.box("Metal3", row2[0]["strips"][1][0] - 0.065, top2 - 0.95, D2_X + PAD, top2 + 3.0)
-    lay.box("Metal3", D2_X, 0, D2_X + PAD, D2_STUB_Y + 1)
-    lay.box("Metal3", D2_X, D2_STUB_Y - 1, EDGE_X, D2_STUB_Y + 1)
-    lay.stack(D2_X, 0, D2_X + PAD, PAD, "Metal3", "TopMetal1")
+            strip_vias(s, y2 + 0.9, y2 + 1.5, upper=2)
+    d2 = centre(row2[0]["strips"][1]) - 0.145
+    lay.box("Metal3", d2, y2 + 0.85, copy_x + 1.3, y2 + 1.55)
+    lay.stack(copy_x - 0.7, y2 + 0.85, copy_x + 1.3, y2 + 1.55, "Metal3", "TopMetal1")
+    lay.box("TopMetal1", copy_x - 0.7, y2 + 0.2, CC2_X + 0.5, y2 + 2.2)
+    lay.box("TopMetal1", D2_X, 0, D2_X + PAD, PAD)
+    lay.box("TopMetal1", D2_X + PAD - 1, 2, CC2_X + 0.5, 6)
 
     # G2 from C_c1's bottom plate to the gates and R_b2
-    lay.box("Metal5", CC1_X + CC1 - 1, top2 - 1.5, G2_X + 8, top2 + 2.5)
-    lay.stack(G2_X, top2 - 1.5, G2_X + 8, top2 + 2.5, "Metal1", "Metal5")
-    lay.box("Metal2", G2_X, top2 + 0.195, row2[-1]["gate"][2], top2 + 1.0)
-    b_low, b_high = rppd(RB2_X - RB2_W / 2, RB2_Y, RB2_W, RB2_L)
-    lay.box("Metal1", RB2_X - 0.4, top2 + 2.0, RB2_X + 0.4, b_low[3])
-    lay.stack(RB2_X - 0.5, b_high[1] - 0.13, RB2_X + 0.5, b_high[1] + 0.87, "Metal1", "Metal3")
-    lay.box("Metal3", RB2_X - 0.5, b_high[1] - 0.13, VB2_X + 1, b_high[1] + 0.87)
-    lay.box("Metal3", VB2_X - 1, b_high[1] - 0.13, VB2_X + 1, STUB_Y2)
+    g2 = ROW2_X - 2.1
+    lay.box("Metal1", g2, top2 + 0.21, row2[-1]["gate"][2], top2 + 0.47)
+    lay.stack(g2, top2 - 0.05, g2 + 1.1, top2 + 0.75, "Metal1", "Metal5")
+    lay.box("Metal5", CC1_X + CC1, top2 - 0.05, g2 + 1.1, top2 + 0.75)
+    b_low, b_high = rppd(RB2_X, RB2_Y, RB2_W, RB2_L)
+    lay.box("Metal2", RB2_X, top2, RB2_X + RB2_W, b_low[3])
+    lay.vias(0, *b_low)
 
-    # NB2I from XR2R up to its trunk
+    # VB2 from R_b2 to its stub
+    lay.vias(0, *b_high)
+    lay.box("Metal2", RB2_X, b_high[1], RB2_X + RB2_W, VB2_Y + 0.5)
+    lay.box("Metal2", VB2_X - 1, VB2_Y - 0.5, RB2_X + RB2_W, VB2_Y + 0.5)
+    lay.vias(1, VB2_X - 1, VB2_Y - 0.5, VB2_X + 1, VB2_Y + 0.5)
+    lay.box("Metal3", VB2_X - 1, VB2_Y - 0.5, VB2_X + 1, STUB_Y2)
+
+    # NB2I from XR2R up to its stub
     nb = r2_x + 0.25
     lay.vias(0, nb - 0.145, r2_high[1] + 0.005, nb + 0.145, r2_high[3] - 0.005)
-    lay.box("Metal2", nb - 0.2, r2_high[1] + 0.005, nb + 0.2, ring2[3] + 1.5)
-    lay.box("Metal2", nb - 0.2, ring2[3] + 0.7, NB2I_X + 1, ring2[3] + 1.5)
-    lay.vias(1, NB2I_X - 1, ring2[3] + 0.7, NB2I_X + 1, ring2[3] + 1.5)
-    lay.box("Metal3", NB2I_X - 1, ring2[3] + 0.7, NB2I_X + 1, STUB_Y2)
+    lay.box("Metal2", nb - 0.2, r2_high[1] + 0.005, nb + 0.2, NB2I_Y + 0.5)
+    lay.box("Metal2", NB2I_X - 1, NB2I_Y - 0.5, nb + 0.2, NB2I_Y + 0.5)
+    lay.vias(1, NB2I_X - 1, NB2I_Y - 0.5, NB2I_X + 1, NB2I_Y + 0.5)
+    lay.box("Metal3", NB2I_X - 1, NB2I_Y - 0.5, NB2I_X + 1, STUB_Y2)
 
-    # VSS from the M2 ring to the right stub and the A-B stub
-    lay.box("Metal1", ring2[0], ring2[1] - 8, ring2[2], ring2[1] + GUARD_WIDTH)
-    lay.vias(0, ring2[0] + 4, ring2[1] - 8, ring2[2] - 1, ring2[1])
-    lay.box("Metal2", ring2[0] + 4, ring2[1] - 8, VSS_RIGHT_X + 4, ring2[1])
-    lay.stack(VSS_RIGHT_X - 4, ring2[1] - 8, VSS_RIGHT_X + 4, ring2[1], "Metal2", "Metal4")
-    lay.box("Metal4", VSS_RIGHT_X - 4, VSS_STUB_Y - 4, VSS_RIGHT_X + 4, STUB_Y1 + 3)
-    lay.vias(2, VSS_RIGHT_X - 4, STUB_Y1 - 5, VSS_RIGHT_X + 4, STUB_Y1 + 3)
-    lay.box("Metal3", VSS_RIGHT_X - 4, STUB_Y1 - 5, VSS_RIGHT_X + 4, STUB_Y2)
-    lay.vias(2, VSS_RIGHT_X - 4, VSS_STUB_Y - 4, VSS_RIGHT_X + 4, VSS_STUB_Y + 4)
-    lay.box("Metal3", VSS_RIGHT_X - 4, VSS_STUB_Y - 2, EDGE_X, VSS_STUB_Y + 2)
+    # VSS from the top of the M2 ring to the right stub
+    vss = ROW2_X + 6
+    lay.box("Metal1", vss - 4, ring2[3] - GUARD_WIDTH, vss + 4, ring2[3] + 2)
+    lay.stack(vss - 4, ring2[3], vss + 4, ring2[3] + 2, "Metal1", "Metal3")
+    lay.box("Metal3", vss - 4, ring2[3], vss + 4, VB2_Y + 12)
+    lay.box("Metal3", VSS_RIGHT_X - 4, VB2_Y + 4, vss + 4, VB2_Y + 12)
+    lay.box("Metal3", VSS_RIGHT_X - 4, VB2_Y + 4, VSS_RIGHT_X + 4, STUB_Y2)
 
     # interface stubs
     for x, w in ((VSS_LEFT_X, 8), (VG1_X, 2), (NG1I_X, 2), (VDDF_X, 8), (VB2_X, 2), (NB2I_X, 2),
@@ -460,29 +495,23 @@ def draw_rf(lay):
 # interface stubs and port
 STUB_TOP = 175
 VDDB_X, VB4_X, NB4I_X, VSS_TOP_X = 480, 560, 570, 620
-D2_Y, VSS_LEFT_Y = 80, 20
-RFOUT_BOX = (632, 76, 640, 84)
+RFOUT_BOX = (632, 20, 640, 28)
 
-# places
-CC2_X, CC2_Y = 414, D2_Y - CC2_SIDE / 2
-M3_X, M3_Y, M3_GAP = 462, 78, 1.0
-RB3_X, RB3_Y = 456.5, 84
-M4_X, M4_Y = 509, 145
-M4R_X = 566
-R4R_X, R4R_Y = 575, 145.43
-COUT_X, COUT_Y = 576, D2_Y - COUT_SIDE / 2
-S3_X = 512
-VSS_X = 497
-VSS_BUS_Y = 132
+# places: C_c2 at the boundary, M3 over M4 beside it, C_out at the right edge
+CC2_X, CC2_Y = 402, 1
+M3_X, M3_Y, M3_GAP = 443.6, 13.7, 0.5
+M4_X, M4_Y = 443.6, 5.0
+M4R_X = 485
+R4R_X = 491
+RB3_X, RB3_Y = 442.8, 23
+COUT_X, COUT_Y = 585.6, 2
+VB4_COLUMN, NB4I_COLUMN, VSS_COLUMN, VDDB_COLUMN = 482, 488.5, 498, 470
+NB4I_Y, VB4_Y, VSS_BUS_Y, VDDB_Y = 135, 139, 146, 154
 
 
 def draw_sf(lay):
-    # C_c2, top plate from the D2 stub
-    lay.box("Metal3", 395, D2_Y - 1, 405, D2_Y + 1)
-    lay.stack(402, D2_Y - 4, 409, D2_Y + 4, "Metal3", "TopMetal1")
-    lay.box("TopMetal1", 402, D2_Y - 4, CC2_X + 1, D2_Y + 4)
+    # C_c2; its top plate is joined to D2 from region A
     lay.pcell("cmim", CC2_X, CC2_Y, w=f"{CC2_SIDE}u", l=f"{CC2_SIDE}u")
-    plate = CC2_X + CC2_SIDE + 0.6
 
     # M3, eight units in one row
     units = []
@@ -492,20 +521,21 @@ def draw_sf(lay):
         x = units[-1]["activ"][2] + M3_GAP
     left, right, top = M3_X, units[-1]["activ"][2], units[-1]["activ"][3]
     for unit in units:
-        lay.sd_bus(unit, 0, M3_Y + 0.45, width=0.8)
-        lay.sd_bus(unit, 1, top - 0.45, width=0.8)
+        lay.sd_bus(unit, 0, M3_Y + 0.2)
+        lay.sd_bus(unit, 1, top - 0.75)
 
-    # G3: gate straps, C_c2 bottom plate
+    # G3: gate straps, C_c2 bottom plate, R_b3
     gate = units[0]["gate"]
-    lay.box("Metal1", left - 0.7, gate[1], units[-1]["gate"][2], gate[3])
-    lay.box("Metal1", left - 0.7, gate[1], left - 0.2, top + 1.0)
-    lay.vias(0, left - 0.7, top + 0.5, left - 0.2, top + 1.0)
-    lay.box("Metal2", plate + 0.2, top + 0.5, left - 0.2, top + 1.0)
-    lay.box("Metal5", plate - 0.6, top - 0.7, left - 6.5, top + 2.2)
-    lay.stack(plate + 0.2, top - 0.7, left - 6.5, top + 2.2, "Metal2", "Metal5")
+    lay.box("Metal1", left - 0.8, gate[1], units[-1]["gate"][2], gate[3])
+    lay.stack(left - 0.8, gate[1] - 0.17, left - 0.2, gate[3] + 0.17, "Metal1", "Metal5")
+    lay.box("Metal5", CC2_X + CC2_SIDE, gate[1] - 0.17, left - 0.2, gate[3] + 0.17)
+    cell, trans = lay.pcell("rppd", RB3_X, RB3_Y, w=f"{RB3_W}u", l=f"{RB3_L}u", b="0")
+    low, high = lay.shapes_of(cell, trans, "Metal1")
+    lay.box("Metal2", RB3_X, gate[1] - 0.17, RB3_X + RB3_W, low[3])
+    lay.vias(0, *low)
 
-    # M3 guard ring
-    ring = (left - 1.6, M3_Y - 1.6, right + 1.6, top + 2.2)
+    # one guard ring around M3, M4 and the M4 copy; its bottom side is M4's substrate tie
+    ring = (left - 1.6, M4_Y - 2.2, R4R_X + 2.0, top + 3.2)
     lay.tie(ring[0], ring[1], ring[2], ring[1] + 0.6)
     lay.tie(ring[0], ring[3] - 0.6, ring[2], ring[3])
     lay.tie(ring[0], ring[1] + 0.6, ring[0] + 0.6, ring[3] - 0.6)
@@ -514,76 +544,75 @@ def draw_sf(lay):
     lay.box("Metal1", ring[0], ring[3] - 0.6, ring[2], ring[3])
     lay.box("Metal1", ring[0], ring[1], ring[0] + 0.6, ring[3])
     lay.box("Metal1", ring[2] - 0.6, ring[1], ring[2], ring[3])
-    lay.box("Metal1", ring[2], ring[1], VSS_X + 8, ring[1] + 1.0)
-    lay.stack(VSS_X + 0.5, ring[1], VSS_X + 7.5, ring[1] + 1.0, "Metal1", "Metal3")
 
-    # M3 drains to VDDB, sources to S3
-    lay.vias(1, left, top - 0.85, right, top - 0.05)
-    lay.box("Metal3", left, top - 0.85, right, top + 6)
-    lay.box("Metal3", VDDB_X - 4, top - 0.85, VDDB_X + 4, STUB_TOP)
-    lay.vias(1, left, M3_Y + 0.05, right, M3_Y + 0.85)
-    lay.vias(2, left, M3_Y + 0.05, right, M3_Y + 0.85)
-    lay.box("Metal4", left, M3_Y - 7, COUT_X - 10, M3_Y + 0.85)
-
-    # R_b3 from VDDB to G3
-    cell, trans = lay.pcell("rppd", RB3_X, RB3_Y, w=f"{RB3_W}u", l=f"{RB3_L}u", b="0")
-    low, high = lay.shapes_of(cell, trans, "Metal1")
-    lay.vias(0, *low)
-    lay.box("Metal2", low[0], top + 0.5, low[2], low[3])
-    lay.vias(0, *high)
-    lay.vias(1, *high)
+    # M3 drains up to VDDB, R_b3's top end too
+    lay.vias(1, left + 0.5, top - 0.9, right, top - 0.6)
+    lay.box("Metal3", left + 1.4, top - 0.9, VDDB_COLUMN + 4, top + 5)
+    lay.box("Metal3", VDDB_COLUMN - 4, top - 0.9, VDDB_COLUMN + 4, VDDB_Y + 4)
+    lay.box("Metal3", VDDB_COLUMN - 4, VDDB_Y - 4, VDDB_X + 4, VDDB_Y + 4)
+    lay.box("Metal3", VDDB_X - 4, VDDB_Y - 4, VDDB_X + 4, STUB_TOP)
+    lay.stack(*high, "Metal1", "Metal3")
     lay.box("Metal2", high[0], high[1] - 0.1, high[2], high[3] + 0.1)
-    lay.box("Metal3", high[0], high[1] - 0.1, VDDB_X, high[3] + 0.1)
+    lay.box("Metal3", high[0], high[1] - 0.2, VDDB_COLUMN, high[3] + 0.2)
 
-    # M4 and XM4R in one row over a substrate tie
+    # M4 and XM4R in one row under M3
     m4 = lay.mos("nmos", M4_X, M4_Y, M4_W, M4_L, M4_NG)
     m4r = lay.mos("nmos", M4R_X, M4_Y, M4R_W, M4_L, M4R_NG)
-    tie = (M4_X - 0.5, M4_Y - 2.2, M4R_X + 3.5, M4_Y - 1.6)
-    lay.tie(*tie)
+    tie = (ring[0], ring[1], ring[2], ring[1] + 0.6)
     lay.vias(0, *tie)
     lay.vias(1, *tie)
     for dev in (m4, m4r):
-        lay.vias(1, *lay.sd_bus(dev, 0, M4_Y + 0.8, width=1.4))
-    drain = lay.sd_bus(m4, 1, m4["activ"][3] - 1.1, width=1.8)
-    lay.vias(1, *drain)
-    lay.vias(2, *drain)
-    lay.box("Metal4", m4["activ"][0], drain[1], m4["activ"][2], M4_Y + 8)
-    lay.box("Metal4", S3_X, M3_Y - 7, S3_X + 6, M4_Y + 8)
+        lay.vias(1, *lay.sd_bus(dev, 0, M4_Y + 0.6, width=1.0))
+    lay.box("Metal3", tie[0], tie[1], VSS_COLUMN + 4, M4_Y + 1.1)
+
+    # S3: one Metal2 plate from M4's drains to M3's sources, then TopMetal1 to C_out
+    t4 = m4["activ"][3]
+    lay.sd_bus(m4, 1, t4 - 0.3, width=0.4)
+    lay.box("Metal2", M4_X, t4 - 0.5, m4["activ"][2], M3_Y + 0.35)
+    s3 = m4["activ"][2] - 1.75
+    lay.stack(s3, t4 + 0.35, s3 + 1.7, t4 + 2.05, "Metal2", "TopMetal1")
+    lay.box("TopMetal1", s3, t4 + 0.38, COUT_X + 1, t4 + 2.02)
 
     # M4 gate from VB4
     gate = m4["gate"]
-    lay.box("Metal1", gate[2], gate[1], VB4_X + 1.5, gate[3])
-    lay.stack(VB4_X - 1.5, gate[1] - 0.5, VB4_X + 1.5, gate[3] + 0.7, "Metal1", "Metal3")
-    lay.box("Metal3", VB4_X - 1, gate[1] - 0.5, VB4_X + 1, STUB_TOP)
+    lay.box("Metal1", gate[2], gate[1], VB4_COLUMN + 1, gate[3])
+    lay.stack(VB4_COLUMN - 1, gate[1] - 0.2, VB4_COLUMN + 1, gate[3] + 0.2, "Metal1", "Metal3")
+    lay.box("Metal3", VB4_COLUMN - 1, gate[1] - 0.2, VB4_COLUMN + 1, VB4_Y + 1)
+    lay.stack(VB4_COLUMN - 1, VB4_Y - 1, VB4_COLUMN + 1, VB4_Y + 1, "Metal3", "Metal4")
+    lay.box("Metal4", VB4_COLUMN - 1, VB4_Y - 1, VB4_X + 1, VB4_Y + 1)
+    lay.stack(VB4_X - 1, VB4_Y - 1, VB4_X + 1, VB4_Y + 1, "Metal3", "Metal4")
+    lay.box("Metal3", VB4_X - 1, VB4_Y - 1, VB4_X + 1, STUB_TOP)
 
     # XM4R gate from NB4I, R_4R from NB4I to NB4D
     gate = m4r["gate"]
-    lay.box("Metal1", gate[0], gate[1], NB4I_X + 0.6, gate[3])
-    lay.stack(NB4I_X - 0.6, gate[1] - 0.15, NB4I_X + 0.6, gate[1] + 0.85, "Metal1", "Metal3")
-    lay.box("Metal3", NB4I_X - 1, gate[1] - 0.15, NB4I_X + 1, STUB_TOP)
-    cell, trans = lay.pcell("rppd", R4R_X, R4R_Y, w=f"{R4R_W}u", l=f"{R4R_L}u", b="0")
+    lay.box("Metal1", gate[0], gate[1], NB4I_COLUMN + 1, gate[3])
+    lay.stack(NB4I_COLUMN - 1, gate[1] - 0.15, NB4I_COLUMN + 1, gate[3] + 0.15, "Metal1", "Metal3")
+    cell, trans = lay.pcell("rppd", R4R_X, M4_Y + 0.43, w=f"{R4R_W}u", l=f"{R4R_L}u", b="0")
     low, high = lay.shapes_of(cell, trans, "Metal1")
     lay.box("Metal1", m4r["strips"][1][0], low[1], low[2], low[3])
     lay.vias(0, *high)
     lay.vias(1, *high)
     lay.box("Metal2", high[0], high[1] - 0.1, high[2], high[3] + 0.1)
-    lay.box("Metal3", NB4I_X - 1, high[1] - 0.1, high[2], high[3] + 0.1)
+    lay.box("Metal3", NB4I_COLUMN - 1, high[1] - 0.1, high[2], high[3] + 0.1)
+    lay.box("Metal3", NB4I_COLUMN - 1, gate[1] - 0.15, NB4I_COLUMN + 1, NB4I_Y + 1)
+    lay.stack(NB4I_COLUMN - 1, NB4I_Y - 1, NB4I_COLUMN + 1, NB4I_Y + 1, "Metal3", "Metal4")
+    lay.box("Metal4", NB4I_COLUMN - 1, NB4I_Y - 1, NB4I_X + 1, NB4I_Y + 1)
+    lay.stack(NB4I_X - 1, NB4I_Y - 1, NB4I_X + 1, NB4I_Y + 1, "Metal3", "Metal4")
+    lay.box("Metal3", NB4I_X - 1, NB4I_Y - 1, NB4I_X + 1, STUB_TOP)
 
-    # VSS from sources, ties and ring to both stubs
-    lay.box("Metal3", M4_X - 1, VSS_BUS_Y, M4R_X + 1, M4_Y + 1.5)
-    lay.box("Metal3", VSS_X, VSS_BUS_Y, VSS_TOP_X + 4, VSS_BUS_Y + 8)
-    lay.box("Metal3", VSS_TOP_X - 4, VSS_BUS_Y, VSS_TOP_X + 4, STUB_TOP)
-    lay.box("Metal3", VSS_X, VSS_LEFT_Y - 4, VSS_X + 8, VSS_BUS_Y + 8)
-    lay.box("Metal3", 405, VSS_LEFT_Y - 4, VSS_X + 8, VSS_LEFT_Y + 4)
-    lay.box("Metal3", 395, VSS_LEFT_Y - 2, 405, VSS_LEFT_Y + 2)
+    # VSS from the sources, tie and ring up to the stub
+    lay.box("Metal3", VSS_COLUMN - 4, tie[1], VSS_COLUMN + 4, VSS_BUS_Y + 4)
+    lay.stack(VSS_COLUMN - 4, VSS_BUS_Y - 4, VSS_COLUMN + 4, VSS_BUS_Y + 4, "Metal3", "Metal4")
+    lay.box("Metal4", VSS_COLUMN - 4, VSS_BUS_Y - 4, VSS_TOP_X + 4, VSS_BUS_Y + 4)
+    lay.stack(VSS_TOP_X - 4, VSS_BUS_Y - 4, VSS_TOP_X + 4, VSS_BUS_Y + 4, "Metal3", "Metal4")
+    lay.box("Metal3", VSS_TOP_X - 4, VSS_BUS_Y - 4, VSS_TOP_X + 4, STUB_TOP)
 
-    # C_out, top plate from S3, bottom plate to RFOUT
-    lay.stack(COUT_X - 18, M3_Y - 7, COUT_X - 10, M3_Y + 1, "Metal4", "TopMetal1")
-    lay.box("TopMetal1", COUT_X - 18, M3_Y - 7, COUT_X + 1, M3_Y + 1)
+    # C_out, bottom plate to RFOUT
     lay.pcell("cmim", COUT_X, COUT_Y, w=f"{COUT_SIDE}u", l=f"{COUT_SIDE}u")
     x1, y1, x2, y2 = RFOUT_BOX
-    lay.box("Metal5", COUT_X + COUT_SIDE, y1, x2, y2)
-    lay.stack(x1 - 4, y1 - 2, x2, y2 + 2, "Metal5", "TopMetal1")
+    lay.box("TopMetal1", *RFOUT_BOX)
+    lay.vias(4, x1 + 0.5, y1 + 2, x1 + 3.5, y2 - 2)
+    lay.box("Metal5", COUT_X + COUT_SIDE, y1 + 2, x1 + 3.5, y2 - 2)
 
 
 # -------------------- region C (y 170 to 420): bias generator and supply filters
@@ -888,7 +917,7 @@ def draw_bias(lay):
 
 # ports: layer and box, labelled in the top cell
 PORTS = {
-    "RFIN": ("TopMetal1", (0, 76, 8, 84)), "RFOUT": ("TopMetal1", RFOUT_BOX),
+    "RFIN": ("TopMetal1", (0, RFIN_Y, PAD, RFIN_Y + PAD)), "RFOUT": ("TopMetal1", RFOUT_BOX),
     "IN_A": ("TopMetal1", (IN_A_X, 0, IN_A_X + PAD, PAD)), "SRC1": ("TopMetal1", (SRC1_X, 0, SRC1_X + PAD, PAD)),
     "LS_B": ("TopMetal1", (LS_B_X, 0, LS_B_X + PAD, PAD)), "D1T": ("TopMetal1", (D1T_X, 0, D1T_X + PAD, PAD)),
     "D1": ("TopMetal1", (D1_X, 0, D1_X + PAD, PAD)), "D2T": ("TopMetal1", (D2T_X, 0, D2T_X + PAD, PAD)),

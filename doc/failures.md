@@ -66,24 +66,68 @@ schematic (kit models, estimated wire loads), at the corner named.
   S3) and the VB3 stack's lower diode at 2 um (lifts S3); margins 52 mV at ss_hot, 76 mV at
   ss_cold, 123 mV at tt.
 
-## F8. The follower's gate bias hangs from VDD (open)
+## F8. The follower's gate bias hung from VDD
 - Seen: G3 must sit at 1.09-1.13 V (1.12 V at tt) for S3 to hold M4's margin, 30-130 mV below
   VDD; the VB3 stack's 7.9 kohm feed then carries 3.3 uA at ss_cold, 11 uA at tt and 16 uA at
   ff_cold (operating points at each corner), so its upper diode (0.70-0.72 V) does not track
   VGS3 (0.75-0.83 V) as intended.
 - Cause: M3's bulk at VSS and its 62 uA/um density make VGS3 about 0.77 V, and S3 needs about
   0.3 V for M4: together nearly the whole supply.
-- Status: M4's margin is still >= 50 mV at the four locked corners (52 mV at ss_hot, function
-  bench), so no row misses, though S3 is 0.28 V at ss_cold, under the headroom budget's 0.3 V;
-  the supply sensitivity stays for the corner work (a wider M3 at a
-  lower density, or a lower-VDSAT sink), to be weighed against D2's capacitance.
+- Fix: the diode stack and its feed are gone; R_b3 now runs from VDDB to G3, so M3 sits at
+  VDS = VGS and M4 takes all the headroom left (see F10 for the rest of the mend).
 
 ## F9. Benches that named devices broke when the devices were split
 - Seen: the power bench read M1's current as exactly 0 (its window found no vector) and the
   p1db bench stopped with 'no such vector' once M1, M2 and M3 became several instances.
 - Cause: both probed one device by name (@n...xm1..., @n...xm3...[ids]).
 - Fix: M1's and M2's drain currents are read from their peaking coils (each drain's only DC
-  path), M3's DC current from its sink M4, and p1db sums M3's eight instances. The function and
-  p1db benches still probe devices by name (M1_01, M4, XMPR, XMR, M3_1-8); signoff renumbers
-  the devices of an extracted netlist, so those probes must change when the core is drawn
-  (listed in the layout row of signoff/pending).
+  path). The benches of `signoff/lna.toml` now read node voltages, coil currents and the supply
+  current only, because an extracted netlist renumbers its devices; the device probes moved to
+  the headroom bench, which only `signoff/lna_schematic.toml` runs.
+
+## F10. The first corner mends moved the binding row from one corner to another
+All on the schematic, `signoff sim signoff/lna_schematic.toml BENCH --corner CORNER`.
+- Attempt 1, a flatter common-gate load (L_D1 7.2 nH down to 5.5, 4.5 and 3.5 nH): the ripple
+  at tt fell from 3.5 dB to 2.1 dB, but NF at 3.1 GHz rose at ss_hot (6.22, 6.34, 6.56 dB).
+  Cause: R_D1's noise reaches the input as R/|R + jwL|^2 against the signal, so the coil also
+  shields its resistor at the low band edge.
+- Attempt 2, more follower current (6.5 mA) alone: S21 at ss_hot fell to 7.04 dB. Cause: M4 went
+  into triode, with G3 hanging from VDD (F8) and 83 mV lost in R_F2.
+- Attempt 3, M1 at 3.5 mA with R_D1 cut to 163 ohm for bandwidth: S21 9.05 dB and NF 5.76 dB at
+  ss_hot, but IP1dB fell to -20.40 dBm at ff_cold_low (6 GHz gain up 1.6 dB), and M1 kept only
+  44 mV over VDSAT at ss_hot once R_D1 was raised again for noise.
+- Fix: G3 from VDDB (F8); R_F1 4.0 ohm and R_F2 5.0 ohm, which give 50 mV back to the stages
+  at 1.14 V; M4 at 390 um for a lower VDSAT; the follower at 6.5 mA; M1 at 3.5 mA with
+  R_D1 171 ohm; then a coordinate search over L1, L_s, L_D1, L_D2, R_D2 and C_in on the
+  schematic at tt, ss_hot and ff_cold_low, each step checked by the sp and noise benches and an
+  operating point. Schematic result (`signoff run signoff/lna_schematic.toml`): S21 8.85 dB and
+  NF 5.75 dB at ss_hot, IP1dB -19.41 dBm at ff_cold_low, every stage device 66 mV or more over
+  VDSAT. The aims of 9 dB, 5.5 dB and -19 dBm were missed by 0.15 dB, 0.25 dB and 0.41 dB.
+
+## F11. A sweep of L_s without the replica showed headroom that was not there
+- Seen: a search that lengthened L_s to 5.8 nH reported M1 with 130 mV over VDSAT at ss_hot.
+- Cause: the replica's source resistor copies 20 (R_s + R_Ls), and R_Ls is L_s's DC resistance.
+  Left at the value for 3.83 nH, it set VG1 low and M1's current fell, which freed headroom.
+- Fix: XRR follows L_s (537 ohm for 5.8 nH); M1 then had 44 mV at ss_hot, and R_D1 came down to
+  171 ohm (90 mV).
+
+## F12. The first drawing cost 4.4 dB of S21 at ss_hot
+- Seen: the first extracted core gave S21 4.80 dB at 10.6 GHz at ss_hot, against 8.85 dB on the
+  schematic; the gain stage lost 3.3 dB at 10.6 GHz.
+- Cause: wide Metal3 runs and 8 um via stacks from the stages to the coil pads: D2 carried
+  53.8 fF, D1 55.6 fF (14.5 fF of it to SRC1), S3 117 fF, against the 10-15 fF estimated.
+- Fix: the chain redrawn along the bottom edge next to its coil pads, RF nets on narrow
+  TopMetal1 and Metal3 links, small via stacks, M3 stacked over M4: D2 15.8 fF, D1 24.5 fF,
+  S3 73.8 fF. The extracted S21 at ss_hot rose to 9.23 dB.
+
+## F13. Extracted wire loads do not belong in the schematic
+- Seen: the block files with the extracted per-net capacitances as wire loads gave S21 5.28 dB
+  at ss_hot against 9.23 dB for the extracted core itself; writing the RF devices one instance a
+  finger, as the extraction does, made it worse (3.42 dB).
+- Cause: a schematic instance runs the kit's model with pre_layout=1, which already adds longer
+  overlaps and a finger fringe capacitance per instance (lov, cfrw) for the wiring it expects;
+  the extraction writes pre_layout=0 with the real wiring. The extracted loads counted the same
+  metal twice.
+- Fix: the block files keep their first wire-load estimates (10-15 fF on the RF nodes). With
+  them the schematic reads within 1 dB of the extracted core at 10.6 GHz and below it, so the
+  schematic column stays the cautious one.
