@@ -29,7 +29,7 @@ XM1_18 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1_19 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1_20 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
-* R_s: 5 ohm; with L_s (5.8 nH, 21.9 ohm) SRC1 sits at 94 mV
+* R_s: 5 ohm; with L_s (5.8 nH, 21.9 ohm) SRC1 sits near 92 mV at tt
 XRS LS_B VSS VSS rppd w=40u l=0.5u b=0
 
 * R_D1: 171 ohm, 0.6 V drop; M1 keeps 90 mV over VDSAT at ss_hot

@@ -1,0 +1,142 @@
+Design review table
+===================
+
+Every finding of the reviews of the plan and of the first whole circuit (R1-R21), and the case
+of the second review of the plan (2-1), with the failing case, its severity, the fix or the
+reason for none, and the run that shows it. Unless a row says otherwise, figures come from the
+CI run of commit 6e6141d: "extracted" is ``signoff run signoff/lna.toml`` (the extracted core
+with its inductor models), "schematic" is ``signoff run signoff/lna_schematic.toml``. The
+README's results table holds every figure of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 25 37
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - shown by
+   * - R1
+     - high
+     - CG with +7 dB of gain left R_D1, M2 and R_D2 at NF near 7 dB
+     - gain moved into the CG (+12 to +13.6 dB at 3.1 GHz), small CS
+     - noise bench at every corner: NF worst 5.65 dB extracted, 5.78 dB schematic (ss_hot);
+       sp prints each stage's gain
+   * - R2
+     - high
+     - R_p of the T-match falls as w^2 and dominates NF at 3.1 GHz
+     - L_s 5.8 nH with R_s 5 ohm: R_p(3.1 GHz) = 500 ohm, 50/R_p = 0.10
+     - noise prints NF at 3.1 GHz; at ss_hot the worst NF sits at 3.1 GHz, within the limit
+   * - R3
+     - medium
+     - a -4 dB follower needs 46-65 mS
+     - follower budgeted at -6 to -7 dB, M3 80 um at 6.5 mA
+     - sp prints the follower's gain at 3.1, 6 and 10.6 GHz at every corner
+   * - R4
+     - high
+     - compression at the highest-gain corner meets the follower's current
+     - follower at 6.5 mA; compression now set by M2's swing at D2 (F14)
+     - open: p1db -21.25 dBm extracted at ff_cold_low (schematic -19.39), pending with
+       p1db_mismatch (-21.67 dBm)
+   * - R5
+     - medium
+     - M3's Cgd carries raw VDD ripple into D2
+     - own RC section for VDDB (5 ohm, 39 pF)
+     - psr row: -17.70 dB worst (ff_cold, extracted)
+   * - R6
+     - high
+     - corners paired the passives so as to cancel the gain spread
+     - superseded by R10
+     - see R10
+   * - R7
+     - medium
+     - bias copies did not reproduce their devices' DC conditions
+     - replica with 20 (R_s + R_Ls); each copy held near its device's VDS
+     - schematic rows i_m1, i_m2, i_m3 at every corner: 3.42, 4.11 and 6.56 mA at tt against
+       3.5, 4.0 and 6.5 mA; M1 / (20 replica) 0.98 at tt (headroom bench)
+   * - R8
+     - high
+     - R_s's drop starved the replica's PMOS feed at ss_cold
+     - SRC1 about 92 mV at tt; feed sized for 1.14 V
+     - schematic row feed_headroom: 117 mV worst (ss_hot), 131 mV at ss_cold
+   * - R9
+     - medium
+     - mismatch sampled where nothing binds
+     - s21_mismatch at ss_hot, p1db_mismatch at ff_cold_low; matched devices separate
+     - s21_mismatch 8.94 dB extracted (8.58 schematic); p1db_mismatch open (R4)
+   * - R10
+     - high
+     - slow corners with low rppd hid the headroom limit at 1.14 V
+     - lock copied (slow corners wcs, fast bcs, ff_cold_low added); circuit mended (F8, F10)
+     - every locked row at the five corners in both configurations; the crossings show that
+       the low-rppd slow, hot case binds again once headroom is relieved (F15, pending)
+   * - R11
+     - high
+     - no margin left for the wiring
+     - schematic margins widened (F10), then the RF nets redrawn short on the top metals (F12)
+     - README results, schematic and extracted rows of the same run: S21 at ss_hot 8.72
+       schematic, 9.08 extracted; the aims (9 dB, 5.5 dB, -19 dBm) are met only for S21 on the
+       extracted core
+   * - R12
+     - high
+     - VB3 hung from VDD; M4 34 mV over VDSAT at ss_hot
+     - G3 biased from VDDB through R_b3, M4 390 um at l = 0.2 um (F8)
+     - schematic row m4_headroom: 85.7 mV worst (ss_hot); every stage device and the feed
+       keep 85 mV or more at the five corners; the crossings find M1 at 24 mV at ff, 1.14 V,
+       85 C, high rppd (F15, pending)
+   * - R13
+     - medium
+     - gain not flat (3.3 dB ripple at tt)
+     - stagger tuning re-balanced on the schematic (3.3 dB at tt after F10)
+     - open: s21_ripple 4.63 dB at tt extracted, pending; flattening trades against S21 at
+       3.1 GHz at ss_hot (F14)
+   * - R14
+     - medium
+     - benches probed devices by name
+     - benches of lna.toml read nodes, coil currents and the supply current; device probes only
+       in the headroom bench of lna_schematic.toml
+     - function, p1db and power run on the extracted core at every corner (F9)
+   * - R15
+     - low
+     - review table in docs/review.md without severities
+     - this file; docs/ moved to doc/
+     - this file
+   * - R16
+     - low
+     - block files opened with long summaries
+     - block files trimmed to a title line, labels and short reasons beside the devices
+     - reading ip/
+   * - R17
+     - high
+     - device probes void runs on the extracted core
+     - as R14, plus signoff/lna_schematic.toml with headroom and stage-current rows
+     - both configurations in CI, SIGNOFF OPEN with only pending rows failing
+   * - R18
+     - high
+     - removing wire loads for LVS would drop them from simulation
+     - layout/lvs_netlist.py writes the LVS netlist without cparasitic lines; the block files
+       keep their estimates (F13)
+     - LVS match in signoff/lna_core.toml; schematic runs keep the loads
+   * - R19
+     - medium
+     - a layout fault cannot be caught by the kind-models configuration
+     - the layout fault will be a [[fault]] of signoff/lna_core.toml
+     - not built yet: the faults row of signoff/pending
+   * - R20
+     - medium
+     - extracted wiring did not follow the capacitance corner
+     - layout/cpara.py writes every wiring capacitor with m={cap_cpara}; lna.toml signs off on
+       that netlist (extracted = ...)
+     - tests/test_cpara.py; the extracted rows at ss_hot and ff_cold
+   * - R21
+     - medium
+     - flatness gated nothing
+     - own row s21_ripple (at most 2 dB at tt) in signoff/lna.toml
+     - open, pending (see R13)
+   * - 2-1
+     - high
+     - RF rows gated only on the schematic
+     - lna_core takes its layout in signoff/lna.toml, so every locked row runs on the extracted
+       core at the five corners
+     - signoff/lna.toml in CI: every locked row judged on the extracted netlist

@@ -111,14 +111,15 @@ All on the schematic, `signoff sim signoff/lna_schematic.toml BENCH --corner COR
 - Fix: XRR follows L_s (537 ohm for 5.8 nH); M1 then had 44 mV at ss_hot, and R_D1 came down to
   171 ohm (90 mV).
 
-## F12. The first drawing cost 4.4 dB of S21 at ss_hot
+## F12. The first drawing cost 4 dB of S21 at ss_hot
 - Seen: the first extracted core gave S21 4.80 dB at 10.6 GHz at ss_hot, against 8.85 dB on the
   schematic; the gain stage lost 3.3 dB at 10.6 GHz.
 - Cause: wide Metal3 runs and 8 um via stacks from the stages to the coil pads: D2 carried
   53.8 fF, D1 55.6 fF (14.5 fF of it to SRC1), S3 117 fF, against the 10-15 fF estimated.
 - Fix: the chain redrawn along the bottom edge next to its coil pads, RF nets on narrow
   TopMetal1 and Metal3 links, small via stacks, M3 stacked over M4: D2 15.8 fF, D1 24.5 fF,
-  S3 73.8 fF. The extracted S21 at ss_hot rose to 9.23 dB.
+  S3 73.8 fF. The extracted S21 at ss_hot rose to 9.2 dB (9.08 dB in the CI run of commit
+  6e6141d, after F14's search).
 
 ## F13. Extracted wire loads do not belong in the schematic
 - Seen: the block files with the extracted per-net capacitances as wire loads gave S21 5.28 dB
@@ -129,5 +130,34 @@ All on the schematic, `signoff sim signoff/lna_schematic.toml BENCH --corner COR
   the extraction writes pre_layout=0 with the real wiring. The extracted loads counted the same
   metal twice.
 - Fix: the block files keep their first wire-load estimates (10-15 fF on the RF nodes). With
-  them the schematic reads within 1 dB of the extracted core at 10.6 GHz and below it, so the
-  schematic column stays the cautious one.
+  them the schematic's lowest S21 reads below the extracted core's at every corner (8.72
+  against 9.08 dB at ss_hot in the CI run of commit 6e6141d), so the schematic column stays
+  the cautious one for gain. Its compression point does not: -19.39 dBm against -21.25 dBm at
+  ff_cold_low (F14).
+
+## F14. The extracted core compresses early at ff_cold_low (open)
+All on the extracted core, `signoff sim signoff/lna.toml p1db --corner ff_cold_low`.
+- Seen: IP1dB -21.19 dBm with 17.4 dB of gain at 6 GHz, against -19.41 dBm on the schematic;
+  the extracted core has about 1.5 dB more gain at 6 GHz than the schematic.
+- Attempt 1, the follower at 7.7 mA (XMP4 at 60 uA): -21.00 dBm, 0.2 dB better, so the follower
+  does not set the point. Not kept (1.4 mW).
+- Attempt 2, M2 at 5.4 mA (XM2R 0.57 um): -21.56 dBm with R_D2 at 64 ohm, -21.14 to -21.49 dBm
+  with R_D2 kept and L_D2 cut to 1.7-1.9 nH to hold the gain. Not kept.
+- Attempt 3, less peaking at D2 (L_D2 1.7 nH): -20.63 dBm, but S21 at ss_hot fell from 9.16 to
+  8.65 dB and the output point fell to -5.4 dBm. A search of L1, L_s, L_D1, L_D2, R_D1 and R_D2
+  on the extracted core found no point that lowered the 6 GHz gain at ff_cold_low without
+  lowering S21 at ss_hot (at 3.1 GHz) by about as much.
+- Cause: at 1.14 V, D2 sits about 0.4 V above M2's VDSAT, so M2 reaches triode on the low
+  swing and the output compresses near -4.5 dBm, whatever the follower's current.
+- Status: the p1db rows stay in signoff/pending with -21.0 dBm. The next step is a wider M2 at
+  the same current (lower VDSAT), which loads D1 more and needs region A redrawn.
+
+## F15. Two crossings miss once the headroom is relieved (open)
+- Seen (`make crossings`, doc/crossings.md, schematic): at ss, 1.14 V, 85 C with low rppd (bcs)
+  S21 falls to 7.72 dB and NF rises to 6.06 dB (extracted core, same crossing: 7.70 and
+  5.94 dB); at ff, 1.14 V, 85 C with high rppd (wcs) M1 keeps only 24-26 mV over VDSAT.
+- Cause: the stage currents are fixed by the mirrors, so with the headroom mended (F8, F10) the
+  gain follows gm x rppd again at the slow, hot corner with low rppd; at the fast, hot corner
+  with high rppd, R_D1's drop (3.5 mA x 186 ohm) takes M1's margin.
+- Status: listed in signoff/pending. Both want a load current that follows rppd (a bias
+  reference through an rppd copy), so that the R_D drops hold while the gain does.
