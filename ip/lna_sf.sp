@@ -23,7 +23,7 @@ XM3_7 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XM3_8 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 
 * M4: sink, 390 um of 7.5 um fingers, l = 0.2 um, 17 uA/um
-* Wide and short for a low VDSAT at ss_hot.
+* Wide and short for a low VDSAT: 86 mV over it at ss_hot (headroom bench).
 XM4 S3 VB4 VSS VSS sg13_lv_nmos w=390u l=0.2u ng=52
 
 * output block, 3.0 pF; bottom plate on the low-impedance RFOUT side

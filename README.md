@@ -83,10 +83,11 @@ Corners (locked): tt 1.2 V 27 C; ss_hot ss 1.14 V 85 C; ss_cold ss 1.14 V -40 C 
 rppd and cap_cmim wcs); ff_cold ff 1.26 V -40 C; ff_cold_low ff 1.14 V -40 C (both bcs).
 Every crossing of process, supply, temperature and passives was run once on the schematic
 (`make crossings`); the table is `doc/crossings.md`. Two cases miss there and are pending: ss,
-1.14 V, 85 C with low rppd (S21 7.70 dB and NF 5.94 dB on the extracted core), and ff, 1.14 V,
+1.14 V, 85 C with low rppd (S21 7.72 dB and NF 6.06 dB on the schematic;
+7.70 and 5.94 dB from a one-off `signoff sim` of the extracted netlist at that crossing), and ff, 1.14 V,
 85 C with high rppd (M1 24 mV over VDSAT on the schematic).
 
-Stage currents at tt (schematic, headroom bench): M1 3.42 mA, M2 4.11 mA, M3 6.56 mA. They depart
+Stage currents at tt (schematic, headroom bench, the same CI run): M1 3.42 mA, M2 4.11 mA, M3 6.56 mA. They depart
 from the statement of work's first budget (2.0, 2.5 and 3.0 mA) for the reasons in
 `doc/failures.md` (F3, F10); the supply power stays within 20 mW at tt.
 
@@ -108,7 +109,9 @@ This project needs `signoff`, its sign-off tool (installed on the machine, with 
 Magic, Netgen and the IHP SG13G2 kit under `PDK_ROOT`). Its last line is the verdict: only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list.
 `.ci/run` took 1207 s (20 minutes) on 8 cores in that run, while `make crossings` shared the
-machine; it ends SIGNOFF OPEN while rows are pending.
+machine. A second clean-clone run on commit 1dc836a (docs, comments and pending reasons changed
+only) gave the same verdicts in 768 s on an otherwise idle machine: lna_core SIGNOFF PASS, lna and
+lna_schematic SIGNOFF OPEN.
 
 ## Layout of the sources
 

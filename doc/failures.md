@@ -100,7 +100,7 @@ All on the schematic, `signoff sim signoff/lna_schematic.toml BENCH --corner COR
   at 1.14 V; M4 at 390 um for a lower VDSAT; the follower at 6.5 mA; M1 at 3.5 mA with
   R_D1 171 ohm; then a coordinate search over L1, L_s, L_D1, L_D2, R_D2 and C_in on the
   schematic at tt, ss_hot and ff_cold_low, each step checked by the sp and noise benches and an
-  operating point. Schematic result (`signoff run signoff/lna_schematic.toml`): S21 8.85 dB and
+  operating point. Schematic result (`signoff run signoff/lna_schematic.toml` on commit 955f5b9): S21 8.85 dB and
   NF 5.75 dB at ss_hot, IP1dB -19.41 dBm at ff_cold_low, every stage device 66 mV or more over
   VDSAT. The aims of 9 dB, 5.5 dB and -19 dBm were missed by 0.15 dB, 0.25 dB and 0.41 dB.
 
@@ -154,8 +154,8 @@ All on the extracted core, `signoff sim signoff/lna.toml p1db --corner ff_cold_l
 
 ## F15. Two crossings miss once the headroom is relieved (open)
 - Seen (`make crossings`, doc/crossings.md, schematic): at ss, 1.14 V, 85 C with low rppd (bcs)
-  S21 falls to 7.72 dB and NF rises to 6.06 dB (extracted core, same crossing: 7.70 and
-  5.94 dB); at ff, 1.14 V, 85 C with high rppd (wcs) M1 keeps only 24-26 mV over VDSAT.
+  S21 falls to 7.72 dB and NF rises to 6.06 dB (7.70 and 5.94 dB on the extracted netlist, from
+  a one-off `signoff sim` through a configuration that was not kept); at ff, 1.14 V, 85 C with high rppd (wcs) M1 keeps only 24-26 mV over VDSAT.
 - Cause: the stage currents are fixed by the mirrors, so with the headroom mended (F8, F10) the
   gain follows gm x rppd again at the slow, hot corner with low rppd; at the fast, hot corner
   with high rppd, R_D1's drop (3.5 mA x 186 ohm) takes M1's margin.
