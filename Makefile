@@ -26,6 +26,7 @@ test: unit core signoff
 unit:
 	$(PYTHON) tests/test_rfmeas.py
 	$(PYTHON) tests/test_cpara.py
+	$(PYTHON) tests/test_results.py
 
 gds: $(GDS)
 

@@ -1,4 +1,4 @@
-* headroom: VDS - VDSAT of the stage devices and the replica's feed, and the stage currents
+* headroom: VDS - VDSAT of the stage devices, and the stage currents
 .include ../ip/ind_q10.sp
 .include ../ip/lna.sp
 vdd vdd 0 pwl(0 0 5n 0 25n {vdd})

@@ -1,11 +1,10 @@
-* noise: noise figure from .noise over 3.1-10.6 GHz. The 50 ohm source and load resistors are
-* noisy=0, so F = 1 + inoise^2 / (4 k 290 K 50 ohm) whatever the corner's temperature;
-* 60 fF pads, the corner's supply, 100 uA bias from VDD. Figures: benches/rfmeas.py noise.
+* noise: noise figure over 3.1-10.6 GHz
 .include ../ip/ind_q10.sp
 .include ../ip/lna.sp
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 100u
 vs src 0 dc 0 ac 1
+* silent source and load, so F = 1 + inoise^2 / (4 k 290 K 50 ohm) at any temperature
 rs src p1 50 noisy=0
 rl p2 0 50 noisy=0
 cpadi p1 0 60f

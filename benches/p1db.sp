@@ -1,8 +1,4 @@
-* p1db: input 1 dB compression point at 6 GHz, from a short transient power sweep. A 6 GHz tone
-* from a 50 ohm source (60 fF pad) into the amplifier, RFOUT into 50 ohm (60 fF pad), the
-* corner's supply, 100 uA bias from VDD. Each drive starts from the operating point and runs
-* 4 ns; benches/rfmeas.py p1db takes the tone over the last 12 periods (2-4 ns), the gain at each
-* drive and the 1 dB point.
+* p1db: input 1 dB compression point at 6 GHz
 .include ../ip/ind_q10.sp
 .include ../ip/lna.sp
 vdd vdd 0 {vdd}
@@ -19,6 +15,7 @@ set wr_singlescale
 set wr_vecnames=0
 shell rm -f p1db.txt
 save v(p2)
+* each drive from the operating point for 4 ns; the tone is taken over 2-4 ns
 foreach pin -34 -30 -27 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -12 -10 -7 -4
   setplot const
   let a = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))

@@ -1,11 +1,7 @@
-* power: supply power at the corner's supply from a transient after a real supply edge (0 to
-* vdd in 20 ns from 5 ns, the 100 uA bias source rising with it), averaged over 500-600 ns, with
-* the drain currents of M1 and M2 over the same window. 50 ohm source and load, 60 fF pads,
-* no signal. The supply current includes the 100 uA reference, which VDD feeds. M1's and M2's
-* drain currents are those of their peaking coils L_D1 and L_D2 (each drain's only DC path), so
-* the bench reads no device and runs on an extracted netlist as well.
+* power: supply power and the drain currents of M1 and M2 after power-up
 .include ../ip/ind_q10.sp
 .include ../ip/lna.sp
+* supply edge, bias rising with it
 vdd vdd 0 pwl(0 0 5n 0 25n {vdd})
 ibias vdd ibias pwl(0 0 5n 0 25n 100u)
 rs p1 0 50
@@ -15,8 +11,10 @@ cpado p2 0 60f
 xdut p1 p2 vdd 0 ibias lna
 .control
 set num_threads=1
+* the coils L_D1 and L_D2 carry the only DC of M1 and M2, so no device is read
 save v(vdd) vdd#branch l.xdut.xld1.l1#branch l.xdut.xld2.l1#branch
 tran 0.5n 600n
+* averages over 500-600 ns; the supply current includes the 100 uA reference
 meas tran i_vdd_avg avg vdd#branch from=500n to=600n
 meas tran i_m1 avg l.xdut.xld1.l1#branch from=500n to=600n
 meas tran i_m2 avg l.xdut.xld2.l1#branch from=500n to=600n

@@ -1,6 +1,4 @@
-* psr: supply-to-output gain into 50 ohm, |v(RFOUT)/v(VDD)|, 1 MHz to 10.6 GHz. The input is
-* terminated in 50 ohm with its 60 fF pad; the 100 uA bias source is fed from VDD as in every
-* bench. Figures: benches/rfmeas.py psr (the worst value and its frequency).
+* psr: supply to output gain into 50 ohm
 .include ../ip/ind_q10.sp
 .include ../ip/lna.sp
 vdd vdd 0 dc {vdd} ac 1

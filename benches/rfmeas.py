@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Measurements of the LNA's benches, from the tables that each deck writes with wrdata.
-
-Each bench deck writes its raw vectors into its run folder ($SIGNOFF_DIR, or the current
-folder); `python3 benches/rfmeas.py BENCH` reads them and prints the bench's figures as
-`name = number`. Every function raises MeasureError on a missing, short, garbled or
-out-of-range input: a figure that can't be measured is never printed as a number.
-
-Formulas (f in Hz, S as complex numbers):
-  S21 in dB           20 log10 |S21|
-  stability           delta = S11 S22 - S12 S21
-                      K = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2 |S12 S21|)
-  noise figure        F = 1 + vn^2 / (4 k T0 R0), vn the input-referred noise of the source's
-                      EMF (V/rtHz) with the source resistor R0 silent, T0 = 290 K
-  transducer gain     G = (Vout_pk^2 / (2 RL)) / (Vs_pk^2 / (8 R0)), Vs the source's EMF
-  tone amplitude      a one-bin DFT over whole periods of f0 on a uniform resample
-  input P1dB          the input power at which the gain first falls 1 dB below its small-signal
-                      value (the gain at the lowest drive), linear between sweep points
-"""
+"""Figures of the LNA benches from the tables their decks write; prints name = number."""
 import cmath
 import math
 import os

@@ -1,6 +1,4 @@
-* sp: S-parameters of the whole amplifier, K and |delta| from 0.05 to 20 GHz, and each stage's
-* voltage gain (design aid). 50 ohm ports, 60 fF pads on RFIN and RFOUT, the corner's supply,
-* 100 uA bias from an ideal source fed from VDD. Figures: benches/rfmeas.py sp.
+* sp: S-parameters, K and |delta| from 0.05 to 20 GHz, and stage gains
 .include ../ip/ind_q10.sp
 .include ../ip/lna.sp
 vdd vdd 0 {vdd}

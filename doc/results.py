@@ -17,6 +17,7 @@ LABELS = {  # row: label, unit, limit
     "function": ("6 GHz tone gain from power-up", "dB", ">= 8"),
     "s21_mismatch": ("S21, lowest over 16 mismatch samples", "dB", ">= 8 (ss_hot)"),
     "p1db_mismatch": ("input P1dB over 8 mismatch samples", "dBm", ">= -20 (ff_cold_low)"),
+    "model_s21": ("model S21 at 6 GHz against the transistors, abs. difference", "dB", "<= 1"),
     "nf_6g_stretch": ("NF at 6 GHz (stretch)", "dB", "<= 4.5 (tt)"),
     "s21_ripple": ("S21 ripple 3.1-10.6 GHz (own row)", "dB", "<= 2 (tt)"),
     "m1_headroom": ("M1 VDS - VDSAT (own row)", "mV", ">= 50"),
@@ -86,7 +87,7 @@ def main(argv):
     for row in LABELS:
         if row in ("s21_ripple",) or "headroom" in row or row.startswith("i_m") or row == "power_corners":
             continue
-        if not any((row, c) in runs[1][1][0] for c in CORNERS) and row != "model_s21":
+        if not any((row, c) in runs[1][1][0] for c in CORNERS):
             sys.exit(f"results.py: locked row {row} has no extracted figure")
     text = open(readme).read()
     if BEGIN not in text or END not in text:

@@ -20,16 +20,16 @@ XMR NG1D NG1I NRS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 * holds the replica's drain near M1's VDS
 XR1R NG1I NG1D VSS rppd w=0.5u l=2.2u b=0
 * 537 ohm = 20 (R_s + R_Ls): the replica's source sits at SRC1
-* R_Ls is L_s's DC resistance (3.77 ohm/nH x 5.8 nH), so this tracks the coil's size.
+* R_Ls is the coil's DC resistance, 3.77 ohm/nH x 5.8 nH.
 XRR NRS VSS VSS rppd w=2u l=3.87u b=0
 
 * VB2: copy of M2 at its VDS, 100 uA for 4.0 mA
-* 0.76 um set in simulation: the plain ratio (0.70 um) runs high from the narrow-width effect.
+* 0.76 um, not the ratio's 0.70 um, against the narrow-width effect
 XM2R NB2D NB2I VSS VSS sg13_lv_nmos w=0.76u l=0.13u ng=1
 XR2R NB2I NB2D VSS rppd w=0.5u l=2.2u b=0
 
 * VB4: copy of M4 at its VDS, 50 uA for 6.5 mA
-* 3.67 um set in simulation against M4's 7.5 um fingers (plain ratio 3.0 um).
+* 3.67 um, not the ratio's 3.0 um, against M4's 7.5 um fingers
 XM4R NB4D NB4I VSS VSS sg13_lv_nmos w=3.67u l=0.2u ng=1
 XR4R NB4I NB4D VSS rppd w=0.5u l=5.7u b=0
 

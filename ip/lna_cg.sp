@@ -5,9 +5,7 @@
 XCIN RFIN IN_A cap_cmim w=32u l=32u
 
 * M1: 3.5 mA, 20 units of 2 x 2 um (80 um)
-* Each unit is the replica's device, so M1 sees the true 1:20 mismatch, and the RF model's
-* fixed gate resistance per instance (40 ohm) falls to 2 ohm in parallel; one 40-finger
-* instance added about 2 dB of noise figure (doc/failures.md, F2).
+* Separate units, because the RF model's 40 ohm gate resistance is per instance (F2).
 XM1_01 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1_02 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1_03 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
@@ -33,11 +31,11 @@ XM1_20 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XRS LS_B VSS VSS rppd w=40u l=0.5u b=0
 
 * R_D1: 171 ohm, 0.6 V drop; M1 keeps 90 mV over VDSAT at ss_hot
-* Bandwidth, not gain, sets it: 228 ohm peaked at 5 GHz and starved M1 at ss_hot (F10).
+* Bandwidth, not gain, sets it (F10).
 XRD1 VDDF D1T VSS rppd w=8u l=5.0u b=0
 
 * gate bypass, 2 x 5.05 pF
-* No series resistor at the gate: its noise reaches a common-gate input almost in full.
+* No series resistor here: its noise reaches a common-gate input almost in full.
 XCB1 VG1 VSS cap_cmim w=58u l=58u
 XCB2 VG1 VSS cap_cmim w=58u l=58u
 

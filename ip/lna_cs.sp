@@ -8,7 +8,6 @@ XCc1 D1 G2 cap_cmim w=32u l=32u
 XRb2 VB2 G2 VSS rppd w=0.5u l=19u b=0
 
 * M2: 4.0 mA, 7 units of 2 x 2 um (28 um), a light load on D1
-* Separate instances for the RF model's per-instance gate resistance (F2).
 XM2_1 D2 G2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM2_2 D2 G2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM2_3 D2 G2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1

@@ -2,8 +2,7 @@
 .subckt lna_vddf VDD VDDF VDDB VSS
 
 * R_F1: 4.0 ohm, five 20 ohm sections; 7.5 mA drops 32 mV at wcs
-* Low on purpose: at 1.14 V every millivolt here is M1's headroom; C_out still blocks the
-* ripple below the filter's corner.
+* Low because every millivolt here is M1's headroom at 1.14 V.
 XRF1A VDD VDDF VSS rppd w=10u l=0.5u b=0
 XRF1B VDD VDDF VSS rppd w=10u l=0.5u b=0
 XRF1C VDD VDDF VSS rppd w=10u l=0.5u b=0

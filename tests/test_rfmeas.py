@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Known-answer tests of benches/rfmeas.py, the benches' measurement code.
-
-Each test has an answer worked out by hand, tight enough to catch a factor of 2 or a swapped
-sign; every pick of a worst value is tried with unequal values in both orders; missing and
-garbled inputs must raise. Run: python3 tests/test_rfmeas.py (prints 'N passed, N failed')."""
+"""Known-answer tests of benches/rfmeas.py."""
 import math
 import os
 import shutil
