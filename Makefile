@@ -7,10 +7,16 @@
 #   make results   rewrite the README's results table from the last sign-off runs
 #   make crossings every crossing of process, supply, temperature and passives, outside CI
 #   make png       the layout picture doc/lna_core.png
+#   make model-params  the model's tt parameter file, from the extracted core
+#   make sweeps    the model's longer records at tt and the extreme corners, outside CI (about 11 min)
+#   make datasheet [RUN=build/signoff]   doc/datasheet.md and its plots from the sign-off runs in RUN
 PYTHON ?= python3
 C ?= tt
 JOBS ?= 6
 CONFIG ?= signoff/lna.toml
+PYLIB := build/pylib
+RUN ?= build/signoff
+DATASHEET_FLAGS ?=
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -19,7 +25,7 @@ LVS_NETLIST := build/lvs/lna_core.sp
 EXTRACTED := build/extracted/lna_core_cpara.spice
 BLOCKS := ip/lna_core.sp ip/lna_cg.sp ip/lna_cs.sp ip/lna_sf.sp ip/lna_bias.sp ip/lna_vddf.sp
 
-.PHONY: test unit core signoff sim bench results gds png crossings clean
+.PHONY: test unit core signoff sim bench results gds png crossings datasheet model-params sweeps clean
 
 test: unit core signoff
 
@@ -27,6 +33,9 @@ unit:
 	$(PYTHON) tests/test_rfmeas.py
 	$(PYTHON) tests/test_cpara.py
 	$(PYTHON) tests/test_results.py
+	$(PYTHON) tests/test_datasheet.py
+	$(PYTHON) tests/test_model.py
+	$(PYTHON) tests/test_sweeps.py
 
 gds: $(GDS)
 
@@ -68,6 +77,20 @@ results:
 # about 200 short runs; writes doc/crossings.md
 crossings:
 	$(PYTHON) crossings/run.py $(JOBS)
+
+model-params: core
+	signoff sim signoff/lna.toml model --corner tt --out build/model_params
+	cp build/model_params/spec/model/tt/lna_rnm.params model/lna_rnm_tt.params
+
+sweeps: core
+	$(PYTHON) sweeps/run.py
+
+# pip asks rustc for its version, and rustup's proxy then writes its settings under RUSTUP_HOME, so keep those in build/
+$(PYLIB)/matplotlib/__init__.py:
+	RUSTUP_HOME=$(CURDIR)/build/rustup $(PYTHON) -m pip install --quiet --no-cache-dir --no-warn-conflicts --disable-pip-version-check --root-user-action=ignore --target $(PYLIB) matplotlib==3.11.2
+
+datasheet: $(PYLIB)/matplotlib/__init__.py
+	PYTHONPATH=$(PYLIB) MPLCONFIGDIR=build/mplconfig $(PYTHON) doc/datasheet.py --run $(RUN) $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

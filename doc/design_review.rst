@@ -105,8 +105,9 @@ README's results table holds every figure of that run.
    * - R16
      - low
      - block files opened with long summaries
-     - block files trimmed to a title line, labels and short reasons beside the devices
-     - reading ip/
+     - block files, benches and scripts open with one short line, keep labels and a short reason
+       beside each device; the design's reasoning is in the datasheet's design section
+     - reading ip/, benches/ and doc/datasheet.md
    * - R17
      - high
      - device probes void runs on the extracted core
@@ -121,8 +122,10 @@ README's results table holds every figure of that run.
    * - R19
      - medium
      - a layout fault cannot be caught by the kind-models configuration
-     - the layout fault will be a [[fault]] of signoff/lna_core.toml
-     - not built yet: the faults row of signoff/pending
+     - the layout fault (mirror_vdd_via: TopVia1 left out of the bias mirror's VDD tap) is a
+       [[fault]] of signoff/lna_core.toml, rebuilt by make -B gds
+     - faults check of signoff/lna_core.toml: caught by lvs (the mirror's sources cut off
+       from VDD)
    * - R20
      - medium
      - extracted wiring did not follow the capacitance corner

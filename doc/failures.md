@@ -161,3 +161,24 @@ All on the extracted core, `signoff sim signoff/lna.toml p1db --corner ff_cold_l
   with high rppd, R_D1's drop (3.5 mA x 186 ohm) takes M1's margin.
 - Status: listed in signoff/pending. Both want a load current that follows rppd (a bias
   reference through an rppd copy), so that the R_D drops hold while the gain does.
+
+## F16. The compression sweep's reference drive was already compressed
+- Seen: the model bench compares the transient gain at its lowest drive with the AC S21. At tt
+  (`signoff sim signoff/lna.toml model --corner tt`, extracted) the gain was 15.674 dB at
+  -34 dBm, 15.705 dB at -44 dBm and 15.713 dB from the AC run.
+- Cause: the p1db bench took -34 dBm as its small-signal reference, where the core is about
+  0.03 dB into compression, so every IP1dB read about 0.13 dB high (-19.65 against -19.78 dBm at
+  tt).
+- Fix: benches/p1db.sp starts at -44 dBm, as the model bench does. The p1db bench at tt then
+  gave -19.78 dBm (`signoff sim signoff/lna.toml p1db --corner tt`). The p1db rows, already
+  pending (F14), read that much lower.
+
+## F17. The model bench stopped on a circuit with much less gain
+- Seen: with L1 typed 4.3 nH for 0.43 nH in a copy, the s21 row failed as it should, but the
+  model bench exited with "no 1 dB compression up to -15.0 dBm" before its fit, so the slip
+  could not be shown on the model's figures.
+- Cause: the transistors' compression sweep ended at -15 dBm, just past the compression points
+  of the design as built.
+- Fix: two more drives, -12 and -8 dBm, in benches/model_fit.sp. The planted fault that moves
+  the model is L_D2 typed 21 nH for 2.1 nH (tests/faults/ld2_typo.patch), which the bench fits
+  (model S21 at 6 GHz 18.80 dB against 15.71 dB clean, tt).
