@@ -60,7 +60,7 @@ FURTHER = [  # figure printed by a bench (no row), label, unit, bench
     ("s21_10g6_db", "S21 at 10.6 GHz", "dB", "sp"),
     ("s22_max_db", "S22, highest 3.1-10.6 GHz", "dB", "sp"),
     ("nf_6g_db", "Noise figure at 6 GHz", "dB", "noise"),
-    ("gain_small_db", "Transducer gain at 6 GHz, -34 dBm", "dB", "p1db"),
+    ("gain_small_db", "Transducer gain at 6 GHz, -44 dBm", "dB", "p1db"),
     ("cg_gain_6g_db", "RFIN to D1 (common gate) at 6 GHz", "dB", "sp"),
     ("cs_gain_6g_db", "D1 to D2 (gain stage) at 6 GHz", "dB", "sp"),
     ("sf_gain_6g_db", "D2 to RFOUT (follower) at 6 GHz", "dB", "sp"),
@@ -400,6 +400,8 @@ def number(value, unit, row=""):
         return f"{value:.3f}"
     if row == "k":
         return f"{value:.1f}"
+    if row == "model_s21":
+        return f"{value:.5f}"
     if unit == "mV":
         return f"{value:.0f}"
     return f"{value:.2f}"
@@ -662,7 +664,7 @@ def write_sheet(context):
                                  ("Input P1dB at 6 GHz", "ip1db_dbm", "dBm")):
             lines.append([label, "model", unit] + [f"{m[k]['model_' + key]:.2f}" for k in CORNERS])
             lines.append([label, "extracted", unit] + [f"{m[k]['transistor_' + key]:.2f}" for k in CORNERS])
-        lines.append(["abs(model - transistors) S21 at 6 GHz", "model", "dB"] + [f"{m[k]['s21_err_db']:.2f}" for k in CORNERS])
+        lines.append(["abs(model - transistors) S21 at 6 GHz", "model", "dB"] + [f"{m[k]['s21_err_db']:.5f}" for k in CORNERS])
         add(table(["Figure", "Netlist", "Unit", *CORNERS], lines) + "\n")
 
     # plots

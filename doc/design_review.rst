@@ -37,8 +37,8 @@ README's results table holds every figure of that run.
      - high
      - compression at the highest-gain corner meets the follower's current
      - follower at 6.5 mA; compression now set by M2's swing at D2 (F14)
-     - open: p1db -21.25 dBm extracted at ff_cold_low (schematic -19.39), pending with
-       p1db_mismatch (-21.67 dBm)
+     - open: p1db -21.45 dBm extracted at ff_cold_low (schematic -19.51, met), pending with
+       p1db_mismatch (-21.89 dBm), CI run of commit 0d21374 with the -44 dBm reference (F16)
    * - R5
      - medium
      - M3's Cgd carries raw VDD ripple into D2

@@ -69,7 +69,7 @@ def table(runs):
         for name, (got, _, _) in runs:
             if not any((row, c) in got for c in CORNERS):
                 continue
-            fmt = "{:.3f}" if row == "delta" else "{:.2f}"
+            fmt = "{:.3f}" if row == "delta" else "{:.5f}" if row == "model_s21" else "{:.2f}"
             cells = [fmt.format(got[(row, c)]) if (row, c) in got else "-" for c in CORNERS]
             u = f" {unit}" if unit else ""
             lines.append(f"| {text} | {limit}{u} | {name} | " + " | ".join(cells) + " |")
