@@ -1,4 +1,4 @@
-* model_fit: the transistors' S21, NF and compression for the model bench (benches/model.py)
+* model_fit: transistor S21, NF and compression for the model bench
 * benches/model.py inserts the corner, the core and the coils after this title line.
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 100u

@@ -124,8 +124,8 @@ README's results table holds every figure of that run.
      - a layout fault cannot be caught by the kind-models configuration
      - the layout fault (mirror_vdd_via: TopVia1 left out of the bias mirror's VDD tap) is a
        [[fault]] of signoff/lna_core.toml, rebuilt by make -B gds
-     - faults check of signoff/lna_core.toml: caught by lvs (the mirror's sources cut off
-       from VDD)
+     - faults check of signoff/lna_core.toml in the CI runs of commits 0d21374 and 4c98278:
+       caught by lvs (the mirror's sources cut off from VDD)
    * - R20
      - medium
      - extracted wiring did not follow the capacitance corner

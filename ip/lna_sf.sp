@@ -9,6 +9,7 @@ XCc2 D2 G3 cap_cmim w=36.5u l=36.5u
 XRb3 VDDB G3 VSS rppd w=0.5u l=19u b=0
 
 * M3: 6.5 mA, 8 units of 5 x 2 um (80 um)
+* below 6.5 mA the follower set the compression point (F14)
 XM3_1 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XM3_2 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XM3_3 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1

@@ -123,7 +123,8 @@ numpy, which `.ci/run` installs if it is missing). Its last line is the verdict:
 `.ci/run` took 999 s (17 minutes) on 8 cores in that run: lna_core and lna_schematic SIGNOFF
 PASS, lna SIGNOFF OPEN, and the faults checks caught all three planted faults (L_D2 typed 21 nH
 failed s21 at ss_hot with 7.02 dB, L_D1 tied to VDD failed psr with +17.5 dB at ff_cold, the
-via left out of the mirror's VDD tap failed LVS).
+via left out of the mirror's VDD tap failed LVS). A second clean-clone run on commit 4c98278
+(docs, pending reasons and two number formats changed) gave the same verdicts in 1038 s.
 
 ## Layout of the sources
 

@@ -163,9 +163,9 @@ All on the extracted core, `signoff sim signoff/lna.toml p1db --corner ff_cold_l
   reference through an rppd copy), so that the R_D drops hold while the gain does.
 
 ## F16. The compression sweep's reference drive was already compressed
-- Seen: the model bench compares the transient gain at its lowest drive with the AC S21. At tt
-  (`signoff sim signoff/lna.toml model --corner tt`, extracted) the gain was 15.674 dB at
-  -34 dBm, 15.705 dB at -44 dBm and 15.713 dB from the AC run.
+- Seen: while the model bench was built, its compression deck at tt (extracted core) gave a
+  transient gain of 15.674 dB at -34 dBm and 15.705 dB at -44 dBm, against 15.713 dB from the
+  AC S21 of the same deck.
 - Cause: the p1db bench took -34 dBm as its small-signal reference, where the core is about
   0.03 dB into compression, so every IP1dB read about 0.13 dB high (-19.65 against -19.78 dBm at
   tt).
@@ -181,4 +181,5 @@ All on the extracted core, `signoff sim signoff/lna.toml p1db --corner ff_cold_l
   of the design as built.
 - Fix: two more drives, -12 and -8 dBm, in benches/model_fit.sp. The planted fault that moves
   the model is L_D2 typed 21 nH for 2.1 nH (tests/faults/ld2_typo.patch), which the bench fits
-  (model S21 at 6 GHz 18.80 dB against 15.71 dB clean, tt).
+  (model S21 at 6 GHz 18.80 dB against 15.71 dB clean, tt). The L1 slip was not run again with
+  the longer sweep.
