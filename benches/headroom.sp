@@ -18,7 +18,7 @@ save @n.xdut.xcore.xcg.xm1_01.nsg13_lv_nmos[vds] @n.xdut.xcore.xcg.xm1_01.nsg13_
 + @n.xdut.xcore.xsf.xm4.nsg13_lv_nmos[vds] @n.xdut.xcore.xsf.xm4.nsg13_lv_nmos[vdss]
 + @n.xdut.xcore.xbias.xmpr.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmpr.nsg13_lv_pmos[vdss]
 + @n.xdut.xcore.xsf.xm4.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmr.nsg13_lv_nmos[ids]
-+ l.xdut.xld1.l1#branch l.xdut.xld2.l1#branch
++ l.xdut.xld1.l1#branch l.xdut.xld2.l1#branch v(xdut.xcore.vddf) v(xdut.d1t)
 
 * operating point from a transient after the supply edge
 tran 0.5n 450n
@@ -37,6 +37,10 @@ meas tran i_m2 find l.xdut.xld2.l1#branch at=449n
 meas tran i_m3 find @n.xdut.xcore.xsf.xm4.nsg13_lv_nmos[ids] at=449n
 meas tran i_rep find @n.xdut.xcore.xbias.xmr.nsg13_lv_nmos[ids] at=449n
 
+* R_D1's drop: D1T is a port of lna_core, so it is named at the level of lna
+meas tran v_vddf find v(xdut.xcore.vddf) at=449n
+meas tran v_d1t find v(xdut.d1t) at=449n
+
 let m1_margin_mv = (m1_vds - m1_vdsat) * 1e3
 let m2_margin_mv = (m2_vds - m2_vdsat) * 1e3
 let m3_margin_mv = (m3_vds - m3_vdsat) * 1e3
@@ -46,6 +50,7 @@ let i_m1_ma = i_m1 * 1e3
 let i_m2_ma = i_m2 * 1e3
 let i_m3_ma = i_m3 * 1e3
 let m1_replica_ratio = i_m1 / (20 * i_rep)
+let rd1_drop_mv = (v_vddf - v_d1t) * 1e3
 print m1_margin_mv
 print m2_margin_mv
 print m3_margin_mv
@@ -55,5 +60,6 @@ print i_m1_ma
 print i_m2_ma
 print i_m3_ma
 print m1_replica_ratio
+print rd1_drop_mv
 .endc
 .end

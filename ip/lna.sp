@@ -3,10 +3,10 @@
 xcore RFIN RFOUT VDD VSS IBIAS IN_A SRC1 LS_B D1T D1 D2T D2 lna_core
 * L1: series line of the T-match
 xl1 IN_A SRC1 ind_q10 l=0.43n
-* L_s: T-match shunt; R_p(3.1 GHz) = 500 ohm with R_s
-xls SRC1 LS_B ind_q10 l=5.8n
+* L_s: T-match shunt
+xls SRC1 LS_B ind_q10 l=6.55n
 * L_D1: common-gate peaking
-xld1 D1T D1 ind_q10 l=5.3n
+xld1 D1T D1 ind_q10 l=3.4n
 * L_D2: gain-stage peaking, near 10 GHz
-xld2 D2T D2 ind_q10 l=2.1n
+xld2 D2T D2 ind_q10 l=1.6n
 .ends lna

@@ -8,8 +8,8 @@ XMNP NPG IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 
 * PMOS mirror, 5 um fingers, l = 1 um
 XMPD NPG NPG VDD VDD sg13_lv_pmos w=50u l=1u ng=10
-* replica feed, 175 uA = I1 / 20
-XMPR NG1I NPG VDD VDD sg13_lv_pmos w=175u l=1u ng=35
+* replica feed, 150 uA = I1 / 20
+XMPR NG1I NPG VDD VDD sg13_lv_pmos w=150u l=1u ng=30
 * M2 copy feed, 100 uA
 XMP2 NB2I NPG VDD VDD sg13_lv_pmos w=100u l=1u ng=20
 * M4 copy feed, 50 uA
@@ -19,18 +19,18 @@ XMP4 NB4I NPG VDD VDD sg13_lv_pmos w=50u l=1u ng=10
 XMR NG1D NG1I NRS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 * holds the replica's drain near M1's VDS
 XR1R NG1I NG1D VSS rppd w=0.5u l=2.2u b=0
-* 537 ohm = 20 (R_s + R_Ls): the replica's source sits at SRC1
-* R_Ls is the coil's DC resistance, 3.77 ohm/nH x 5.8 nH.
-XRR NRS VSS VSS rppd w=2u l=3.87u b=0
+* 594 ohm = 20 (R_s + R_Ls): the replica's source sits at SRC1
+* R_Ls is the coil's DC resistance, 3.77 ohm/nH x 6.55 nH.
+XRR NRS VSS VSS rppd w=2u l=4.28u b=0
 
-* VB2: copy of M2 at its VDS, 100 uA for 4.0 mA
-* 0.76 um, not the ratio's 0.70 um, against the narrow-width effect
-XM2R NB2D NB2I VSS VSS sg13_lv_nmos w=0.76u l=0.13u ng=1
+* VB2: copy of M2 at its VDS, 100 uA for 5.0 mA
+* 1.38 um, not the ratio's 1.12 um, against the narrow-width effect
+XM2R NB2D NB2I VSS VSS sg13_lv_nmos w=1.38u l=0.13u ng=1
 XR2R NB2I NB2D VSS rppd w=0.5u l=2.2u b=0
 
-* VB4: copy of M4 at its VDS, 50 uA for 6.5 mA
-* 3.67 um, not the ratio's 3.0 um, against M4's 7.5 um fingers
-XM4R NB4D NB4I VSS VSS sg13_lv_nmos w=3.67u l=0.2u ng=1
+* VB4: copy of M4 at its VDS, 50 uA for 5.8 mA
+* 1.47 um, not the ratio's 1.34 um, against M4's 3 um fingers
+XM4R NB4D NB4I VSS VSS sg13_lv_nmos w=1.47u l=0.2u ng=1
 XR4R NB4I NB4D VSS rppd w=0.5u l=5.7u b=0
 
 * output filters, 2 kohm and 5.05 pF, 16 MHz

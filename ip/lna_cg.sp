@@ -4,7 +4,7 @@
 * input block, 1.54 pF; bottom plate on IN_A keeps its parasitic off the pad
 XCIN RFIN IN_A cap_cmim w=32u l=32u
 
-* M1: 3.5 mA, 20 units of 2 x 2 um (80 um)
+* M1: 3.0 mA, 20 units of 2 x 2 um (80 um)
 * Separate units, because the RF model's 40 ohm gate resistance is per instance (F2).
 XM1_01 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1_02 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
@@ -27,12 +27,12 @@ XM1_18 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1_19 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1_20 D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
-* R_s: 5 ohm; with L_s (5.8 nH, 21.9 ohm) SRC1 sits near 92 mV at tt
+* R_s: 5 ohm; with L_s (6.55 nH, 24.7 ohm) SRC1 sits near 90 mV at tt
 XRS LS_B VSS VSS rppd w=40u l=0.5u b=0
 
-* R_D1: 171 ohm, 0.6 V drop; M1 keeps 90 mV over VDSAT at ss_hot
-* Bandwidth, not gain, sets it (F10).
-XRD1 VDDF D1T VSS rppd w=8u l=5.0u b=0
+* R_D1: 184 ohm, 0.55 V drop at 3.0 mA
+* M1's current, not R_D1, was cut to hold M1's headroom at ff_hot, because R_D1 sets the noise at 3.1 GHz (F18).
+XRD1 VDDF D1T VSS rppd w=8u l=5.4u b=0
 
 * gate bypass, 2 x 5.05 pF
 * No series resistor here: its noise reaches a common-gate input almost in full.

@@ -8,20 +8,20 @@ XCc2 D2 G3 cap_cmim w=36.5u l=36.5u
 * G3 at the follower's own supply, so M3 runs at VDS = VGS and M4 keeps the headroom (F8).
 XRb3 VDDB G3 VSS rppd w=0.5u l=19u b=0
 
-* M3: 6.5 mA, 8 units of 5 x 2 um (80 um)
-* below 6.5 mA the follower set the compression point (F14)
-XM3_1 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM3_2 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM3_3 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM3_4 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM3_5 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM3_6 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM3_7 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM3_8 VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+* M3: 5.8 mA, 8 units of 5 x 2.4 um (96 um)
+* 2.4 um fingers for gm at the hot, slow corner, from the coil and current search of F18
+XM3_1 VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1
+XM3_2 VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1
+XM3_3 VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1
+XM3_4 VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1
+XM3_5 VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1
+XM3_6 VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1
+XM3_7 VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1
+XM3_8 VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1
 
-* M4: sink, 390 um of 7.5 um fingers, l = 0.2 um, 17 uA/um
-* wide and short for a low VDSAT
-XM4 S3 VB4 VSS VSS sg13_lv_nmos w=390u l=0.2u ng=52
+* M4: sink, 156 um of 3 um fingers, l = 0.2 um, 37 uA/um
+* Short for a low VDSAT, and no wider, because its drain capacitance loads RFOUT (F18).
+XM4 S3 VB4 VSS VSS sg13_lv_nmos w=156u l=0.2u ng=52
 
 * output block, 3.0 pF; bottom plate on the low-impedance RFOUT side
 XCout S3 RFOUT cap_cmim w=44.7u l=44.7u

@@ -1,15 +1,15 @@
 * lna_vddf: RC supply filters for the gain stages (VDDF) and the follower's drain (VDDB)
 .subckt lna_vddf VDD VDDF VDDB VSS
 
-* R_F1: 4.0 ohm, five 20 ohm sections; 7.5 mA drops 32 mV at wcs
-* Low because every millivolt here is M1's headroom at 1.14 V.
-XRF1A VDD VDDF VSS rppd w=10u l=0.5u b=0
-XRF1B VDD VDDF VSS rppd w=10u l=0.5u b=0
-XRF1C VDD VDDF VSS rppd w=10u l=0.5u b=0
-XRF1D VDD VDDF VSS rppd w=10u l=0.5u b=0
-XRF1E VDD VDDF VSS rppd w=10u l=0.5u b=0
+* R_F1: 6.6 ohm, five 33 ohm sections; 8.0 mA drops 56 mV at wcs
+* Every millivolt here is M1's headroom at 1.14 V, but at 4 ohm the supply reached RFOUT at -12.2 dB near 750 MHz (F20).
+XRF1A VDD VDDF VSS rppd w=10u l=1.0u b=0
+XRF1B VDD VDDF VSS rppd w=10u l=1.0u b=0
+XRF1C VDD VDDF VSS rppd w=10u l=1.0u b=0
+XRF1D VDD VDDF VSS rppd w=10u l=1.0u b=0
+XRF1E VDD VDDF VSS rppd w=10u l=1.0u b=0
 
-* C_F1: 58.8 pF, corner 680 MHz
+* C_F1: 58.8 pF, corner 410 MHz
 XCF1A VDDF VSS cap_cmim w=70u l=70u
 XCF1B VDDF VSS cap_cmim w=70u l=70u
 XCF1C VDDF VSS cap_cmim w=70u l=70u
@@ -19,7 +19,7 @@ XCF1F VDDF VSS cap_cmim w=70u l=70u
 XCF1G VDDF VSS cap_cmim w=70u l=70u
 XCF1H VDDF VSS cap_cmim w=70u l=70u
 
-* R_F2: 5.0 ohm, four 20 ohm sections; 6.5 mA drops 35 mV at wcs
+* R_F2: 5.0 ohm, four 20 ohm sections; 5.8 mA drops 31 mV at wcs
 XRF2A VDD VDDB VSS rppd w=10u l=0.5u b=0
 XRF2B VDD VDDB VSS rppd w=10u l=0.5u b=0
 XRF2C VDD VDDB VSS rppd w=10u l=0.5u b=0

@@ -4,33 +4,33 @@ import pya
 # device sizes, as in the block files (um)
 # lna_cg, lna_cs and their bias copies
 M1_W, M1_L, M1_NG, M1_UNITS = 4, 0.13, 2, 20
-M2_W, M2_L, M2_NG, M2_UNITS = 4, 0.13, 2, 7
-M2R_W, M2R_L = 0.76, 0.13
+M2_W, M2_L, M2_NG, M2_UNITS = 8, 0.13, 2, 7
+M2R_W, M2R_L = 1.38, 0.13
 CIN, CB, CC1 = 32, 58, 32
 RS_W, RS_L = 40, 0.5
-RD1_W, RD1_L = 8, 5.0
-RD2_W, RD2_L = 8, 2.3
+RD1_W, RD1_L = 8, 5.4
+RD2_W, RD2_L = 8, 1.96
 RB2_W, RB2_L = 0.5, 19
 R1R_W, R1R_L = 0.5, 2.2
-RR_W, RR_L = 2, 3.87
+RR_W, RR_L = 2, 4.28
 R2R_W, R2R_L = 0.5, 2.2
 # lna_sf and the M4 copy
-M3_W, M3_L, M3_NG, M3_UNITS = 10, 0.13, 5, 8
-M4_W, M4_L, M4_NG = 390, 0.2, 52
-M4R_W, M4R_NG = 3.67, 1
+M3_W, M3_L, M3_NG, M3_UNITS = 12, 0.13, 5, 8
+M4_W, M4_L, M4_NG = 156, 0.2, 52
+M4R_W, M4R_NG = 1.47, 1
 RB3_W, RB3_L = 0.5, 19
 R4R_W, R4R_L = 0.5, 5.7
 CC2_SIDE = 36.5
 COUT_SIDE = 44.7
 # lna_bias and lna_vddf
-MIRROR_FINGERS = {"XMPD": 10, "XMPR": 35, "XMP2": 20, "XMP4": 10}
+MIRROR_FINGERS = {"XMPD": 10, "XMPR": 30, "XMP2": 20, "XMP4": 10}
 MIRROR_DRAIN = {"XMPD": "NPG", "XMPR": "NG1I", "XMP2": "NB2I", "XMP4": "NB4I"}
 MIRROR_W, MIRROR_L = 5.0, 1.0
 XMREF_W, XMREF_L, XMREF_NG = 6.0, 2.0, 2
 XMNP_W, XMNP_L = 3.0, 2.0
 FILTER_R_W, FILTER_R_L = 0.5, 3.84
 FILTER_C_SIDE = 58.0
-RF1_COUNT, RF1_W, RF1_L = 5, 10.0, 0.5
+RF1_COUNT, RF1_W, RF1_L = 5, 10.0, 1.0
 RF2_COUNT, RF2_W, RF2_L = 4, 10.0, 0.5
 CF1_COUNT, CF1_SIDE, CF1_COLUMNS = 8, 70.0, 4
 CF2_COUNT, CF2_SIDE, CF2_COLUMNS = 6, 66.0, 3
@@ -224,7 +224,7 @@ CC1_X, CC1_Y = 314, 9.5
 RS_X, RS_Y = 271.5, 9.8
 RD1_X, RD1_Y = 243, 10.0
 RD2_X, RD2_Y = 357, 9.5
-RB2_X, RB2_Y = 375.5, 18
+RB2_X, RB2_Y = 375.5, 20.5
 VB2_Y, NB2I_Y = 48, 51
 VG1_Y, VSS_LEFT_Y, VDDF_Y = 96, 120, 161
 
@@ -381,7 +381,7 @@ def draw_rf(lay):
     lay.vias(4, CIN_X + CIN, 5.0, CIN_X + CIN + 2.5, 7.9)
     lay.box("Metal5", CIN_X + CIN, 5.0, CIN_X + CIN + 2.5, CIN_Y)
 
-    # R_s under the ring; its 3.5 mA returns up the ring's left side to C_B1's plate
+    # R_s under the ring; its 3.0 mA returns up the ring's left side to C_B1's plate
     rs_low, rs_high = rppd(RS_X, RS_Y, RS_W, RS_L)
     lay.box("Metal1", LS_B_X + 2, 5.8, LS_B_X + 6, rs_low[3])
     coil_pad(LS_B_X, "Metal1")
@@ -432,7 +432,7 @@ def draw_rf(lay):
     lay.box("Metal1", head[0], r2_high[1], r2_high[2], r2_high[3])
 
     # M2 ring; sources join it on Metal1
-    ring2 = (ROW2_X - 3, y2 - 3, r2_x + 3, y2 + 5)
+    ring2 = (ROW2_X - 3, y2 - 3, r2_x + 3, top2 + 3)
     ring(*ring2)
     devices = [d["strips"] for d in row2] + [copy_strips]
     for strips in devices:
