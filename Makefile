@@ -5,7 +5,7 @@
 #   make gds       the drawn core, build/gds/lna_core.gds
 #   make bench B=sp [C=tt] [CONFIG=signoff/lna_schematic.toml]   one bench at one corner
 #   make results   rewrite the README's results table from the last sign-off runs
-#   make crossings every crossing of process, supply, temperature and passives, outside CI
+#   make crossings [ONLY=NAME,NAME]   every crossing of process, supply, temperature and passives, outside CI
 #   make png       the layout picture doc/lna_core.png
 #   make model-params  the model's tt parameter file, from the extracted core
 #   make sweeps    the model's longer records at tt and the extreme corners, outside CI (about 11 min)
@@ -30,12 +30,7 @@ BLOCKS := ip/lna_core.sp ip/lna_cg.sp ip/lna_cs.sp ip/lna_sf.sp ip/lna_bias.sp i
 test: unit core signoff
 
 unit:
-	$(PYTHON) tests/test_rfmeas.py
-	$(PYTHON) tests/test_cpara.py
-	$(PYTHON) tests/test_results.py
-	$(PYTHON) tests/test_datasheet.py
-	$(PYTHON) tests/test_model.py
-	$(PYTHON) tests/test_sweeps.py
+	$(PYTHON) -m unittest discover -s tests
 
 gds: $(GDS)
 
@@ -74,9 +69,10 @@ bench:
 results:
 	$(PYTHON) doc/results.py
 
-# about 200 short runs; writes doc/crossings.md
-crossings:
-	$(PYTHON) crossings/run.py $(JOBS)
+# RF benches on the extracted core and headroom on the schematic, 48 crossings; writes
+# doc/crossings.md, or build/crossings/crossings.md for ONLY=NAME,NAME
+crossings: core
+	$(PYTHON) crossings/run.py -j $(JOBS) $(if $(ONLY),--only $(ONLY))
 
 model-params: core
 	signoff sim signoff/lna.toml model --corner tt --out build/model_params

@@ -17,7 +17,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import rfmeas  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_low"]
+CORNERS = ["tt", "ss_hot", "ff_hot", "ff_cold", "ff_cold_low"]
 RUNS = {  # run name: what its netlist is, the netlist column signoff writes for it
     "lna": ("extracted", "configured"),
     "lna_schematic": ("schematic", "schematic"),
@@ -54,7 +54,8 @@ LABELS = {  # row: parameter, conditions
     "power_corners": ("Supply power", "every corner"),
     "core_power": ("Supply power of the drawn core", "extracted, three corners"),
 }
-FURTHER = [  # figure printed by a bench (no row), label, unit, bench
+FURTHER = [  # figure printed by a bench (no row at every corner), label, unit, bench
+    ("s21_ripple_db", "S21 ripple, highest minus lowest 3.1-10.6 GHz", "dB", "sp"),
     ("s21_3g1_db", "S21 at 3.1 GHz", "dB", "sp"),
     ("s21_6g_db", "S21 at 6 GHz", "dB", "sp"),
     ("s21_10g6_db", "S21 at 10.6 GHz", "dB", "sp"),
@@ -65,8 +66,10 @@ FURTHER = [  # figure printed by a bench (no row), label, unit, bench
     ("cs_gain_6g_db", "D1 to D2 (gain stage) at 6 GHz", "dB", "sp"),
     ("sf_gain_6g_db", "D2 to RFOUT (follower) at 6 GHz", "dB", "sp"),
 ]
-COLORS = {"tt": "#000000", "ss_hot": "#d62728", "ss_cold": "#1f77b4", "ff_cold": "#2ca02c",
+COLORS = {"tt": "#000000", "ss_hot": "#d62728", "ff_hot": "#9467bd", "ff_cold": "#2ca02c",
           "ff_cold_low": "#ff7f0e"}
+AIMS = {"s21_ripple_db": 3.0, "s22_max_db": -8.0}  # the project's aims, shown and never judged
+STRICT = {"sp.k_min", "sp.delta_max"}  # the specification words these as K above 1, abs(delta) below 1
 PNG_LIMIT = 80 * 1024
 PASSED = {"pass": "passed", "fail": "failed", "n/a": "had nothing to judge"}
 
@@ -75,26 +78,26 @@ DESIGN_FACTS = [
     ("ip/lna_cg.sp", r"XM1_\d+ D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 20),
     ("ip/lna_cg.sp", r"XCIN RFIN IN_A cap_cmim w=32u l=32u", 1),
     ("ip/lna_cg.sp", r"XRS LS_B VSS VSS rppd w=40u l=0.5u b=0", 1),
-    ("ip/lna_cg.sp", r"XRD1 VDDF D1T VSS rppd w=8u l=5.0u b=0", 1),
+    ("ip/lna_cg.sp", r"XRD1 VDDF D1T VSS rppd w=8u l=5.4u b=0", 1),
     ("ip/lna_cg.sp", r"XCB\d VG1 VSS cap_cmim w=58u l=58u", 2),
     ("ip/lna_cs.sp", r"XCc1 D1 G2 cap_cmim w=32u l=32u", 1),
     ("ip/lna_cs.sp", r"XRb2 VB2 G2 VSS rppd w=0.5u l=19u b=0", 1),
-    ("ip/lna_cs.sp", r"XM2_\d+ D2 G2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 7),
-    ("ip/lna_cs.sp", r"XRd2 VDDF D2T VSS rppd w=8u l=2.3u b=0", 1),
+    ("ip/lna_cs.sp", r"XM2_\d+ D2 G2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1", 7),
+    ("ip/lna_cs.sp", r"XRd2 VDDF D2T VSS rppd w=8u l=1.96u b=0", 1),
     ("ip/lna_sf.sp", r"XCc2 D2 G3 cap_cmim w=36.5u l=36.5u", 1),
     ("ip/lna_sf.sp", r"XRb3 VDDB G3 VSS rppd w=0.5u l=19u b=0", 1),
-    ("ip/lna_sf.sp", r"XM3_\d+ VDDB G3 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1", 8),
-    ("ip/lna_sf.sp", r"XM4 S3 VB4 VSS VSS sg13_lv_nmos w=390u l=0.2u ng=52", 1),
+    ("ip/lna_sf.sp", r"XM3_\d+ VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1", 8),
+    ("ip/lna_sf.sp", r"XM4 S3 VB4 VSS VSS sg13_lv_nmos w=156u l=0.2u ng=52", 1),
     ("ip/lna_sf.sp", r"XCout S3 RFOUT cap_cmim w=44.7u l=44.7u", 1),
     ("ip/lna_bias.sp", r"XMREF IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=2", 1),
-    ("ip/lna_bias.sp", r"XMPR NG1I NPG VDD VDD sg13_lv_pmos w=175u l=1u ng=35", 1),
+    ("ip/lna_bias.sp", r"XMPR NG1I NPG VDD VDD sg13_lv_pmos w=150u l=1u ng=30", 1),
     ("ip/lna_bias.sp", r"XMP2 NB2I NPG VDD VDD sg13_lv_pmos w=100u l=1u ng=20", 1),
     ("ip/lna_bias.sp", r"XMP4 NB4I NPG VDD VDD sg13_lv_pmos w=50u l=1u ng=10", 1),
-    ("ip/lna_bias.sp", r"XRR NRS VSS VSS rppd w=2u l=3.87u b=0", 1),
-    ("ip/lna_bias.sp", r"XM2R NB2D NB2I VSS VSS sg13_lv_nmos w=0.76u l=0.13u ng=1", 1),
+    ("ip/lna_bias.sp", r"XRR NRS VSS VSS rppd w=2u l=4.28u b=0", 1),
+    ("ip/lna_bias.sp", r"XM2R NB2D NB2I VSS VSS sg13_lv_nmos w=1.38u l=0.13u ng=1", 1),
     ("ip/lna_bias.sp", r"XRF[124] \S+ \S+ VSS rppd w=0.5u l=3.84u b=0", 3),
     ("ip/lna_bias.sp", r"XCF[124] \S+ VSS cap_cmim w=58u l=58u", 3),
-    ("ip/lna_vddf.sp", r"XRF1[A-Z] VDD VDDF VSS rppd w=10u l=0.5u b=0", 5),
+    ("ip/lna_vddf.sp", r"XRF1[A-Z] VDD VDDF VSS rppd w=10u l=1.0u b=0", 5),
     ("ip/lna_vddf.sp", r"XCF1[A-Z] VDDF VSS cap_cmim w=70u l=70u", 8),
     ("ip/lna_vddf.sp", r"XRF2[A-Z] VDD VDDB VSS rppd w=10u l=0.5u b=0", 4),
     ("ip/lna_vddf.sp", r"XCF2[A-Z] VDDB VSS cap_cmim w=66u l=66u", 6),
@@ -411,11 +414,17 @@ def limit_text(spec):
     low, high = spec.get("min"), spec.get("max")
     if low is not None and high is not None:
         return f"{low:g} to {high:g}"
+    strict = spec.get("figure") in STRICT
     if low is not None:
-        return f">= {low:g}"
+        return f"{'>' if strict else '>='} {low:g}"
     if high is not None:
-        return f"<= {high:g}"
+        return f"{'<' if strict else '<='} {high:g}"
     raise DataError(f"row {spec['name']} has no limit")
+
+
+def further_cell(value, name):
+    text = f"{value:.2f}"
+    return f"*{text}*" if name in AIMS and value > AIMS[name] else text
 
 
 def table(head, rows):
@@ -644,12 +653,17 @@ def write_sheet(context):
             lines.append(row_line(run, specs[name]))
     add(table(["Parameter", "Conditions", "Limit", "Unit", "Netlist", "Min", "Typ (tt)", "Max", "Status"], lines) + "\n")
 
-    add(f"Further figures of the same benches carry no limit. They are printed for each corner. "
+    add(f"Further figures of the same benches are printed for each corner. The S21 ripple is "
+        f"judged at tt alone by its row above, and at every corner it and S22 are shown against "
+        f"the project's aims ({AIMS['s21_ripple_db']:g} dB and {AIMS['s22_max_db']:g} dB), which "
+        f"judge nothing. A figure beyond its aim is in italics. The other figures carry no limit. "
         f"Run: {x.where()}, commit {commit}.\n")
-    lines = [[label, unit] + [f"{v['further'][corner][name]:.2f}" for corner in CORNERS]
+    lines = [[label, unit, f"<= {AIMS[name]:g}" if name in AIMS else "-"] +
+             [further_cell(v["further"][corner][name], name) for corner in CORNERS]
              for name, label, unit, _ in FURTHER]
-    lines.append(["Supply current, with the reference", "mA", f"{v['power']['i_total_ma']:.2f}", "-", "-", "-", "-"])
-    add(table(["Figure", "Unit", *CORNERS], lines) + "\n")
+    lines.append(["Supply current, with the reference", "mA", "-", f"{v['power']['i_total_ma']:.2f}",
+                  "-", "-", "-", "-"])
+    add(table(["Figure", "Unit", "Aim", *CORNERS], lines) + "\n")
 
     # model
     if not c["no_model"]:
@@ -697,7 +711,7 @@ def write_sheet(context):
 CORNER_ROLE = {
     "tt": "typical, supply power",
     "ss_hot": "lowest gain and bandwidth, highest noise",
-    "ss_cold": "least headroom when cold",
+    "ff_hot": "least input-stage headroom, slowest RCs",
     "ff_cold": "highest gain at 1.26 V, stability, supply rejection",
     "ff_cold_low": "highest gain at 1.14 V, compression",
 }
@@ -706,7 +720,7 @@ CORNER_ROLE = {
 def design_section(c):
     x, s = c["runs"]["lna"], c["runs"]["lna_schematic"]
     v = c["figures"]
-    st, hot = v["stages_tt"], v["headroom_hot"]
+    st, hot, ffh = v["stages_tt"], v["headroom_hot"], v["headroom_ff_hot"]
     ht = v["headroom_tt"]
     coils = c["coils"]
     commit = c["commit_text"]
@@ -728,30 +742,33 @@ resistance, (r0 + Z_L)/(1 + gm1 r0), rises above 1/gm1 with the high load at D1,
 branch L_s + R_s, a parallel resistance R_p = R + (w L_s)^2 / R, brings the combination back to
 50 ohm. L1 ({coils['L1']:g} nH) and C_in (1.54 pF) then set the band edges. R_p falls as w^2, so
 the branch's noise binds at 3.1 GHz. With L_s = {coils['L_s']:g} nH and R_s = 5 ohm (R includes
-the coil's own 21.9 ohm), R_p(3.1 GHz) is about 500 ohm and the branch adds about 0.1 to the
+the coil's own 24.7 ohm), R_p(3.1 GHz) is about 560 ohm and the branch adds about 0.09 to the
 noise factor there.
 
-M1 carries 3.5 mA in 20 instances of 2 x 2 um (80 um in all). The kit's RF model adds a fixed
+M1 carries 3.0 mA in 20 instances of 2 x 2 um (80 um in all). The kit's RF model adds a fixed
 gate resistance of about 40 ohm to every instance whatever its finger count, so one 40-finger
 device added about 2 dB of noise figure, while 20 instances bring it down to about 2 ohm
 (Design failures, F2). Each instance is also the bias replica's unit device, so the 1:20 mirror
 sees the true mismatch. The gate is bypassed by 2 x 5.05 pF with no series resistor, because a
 resistor's noise would reach a common-gate input almost in full.
 
-The load R_D1 (171 ohm) with L_D1 ({coils['L_D1']:g} nH) peaks near 5-6 GHz. Bandwidth, not gain,
-sets R_D1. At 228 ohm the load peaked at 5 GHz and starved M1 at ss_hot (F10), and with the
-first budget of 2 mA the stage fell 2.6 dB from 6 to 10.6 GHz because D1 carries about 130 fF
-(F3). At 3.5 mA with 171 ohm, M1 keeps {hot['m1_margin_mv']:.0f} mV over VDSAT at ss_hot.
-L_D1 also shields R_D1's noise at the low band edge, so a flatter, smaller coil raised the noise
-figure at 3.1 GHz at ss_hot (F10). At tt the stage gives {st['cg_gain_3g1_db']:.1f},
+The load R_D1 (184 ohm) with L_D1 ({coils['L_D1']:g} nH) carries the low band. R_D1 sets the
+noise at 3.1 GHz, because its noise reaches the input through a common-gate stage almost in
+full, so we kept it long and took M1's headroom at ff_hot (high rppd, the largest drop) from
+M1's current instead: at 3.0 mA M1 keeps {ffh['m1_margin_mv']:.0f} mV over VDSAT there (F18).
+D1 also carries the gate of the wide M2, so the stage falls towards the top of the band, and
+L_D1 is smaller than before to keep it from peaking in the middle. At tt the stage gives {st['cg_gain_3g1_db']:.1f},
 {st['cg_gain_6g_db']:.1f} and {st['cg_gain_10g6_db']:.1f} dB of voltage gain from RFIN to D1 at
 3.1, 6 and 10.6 GHz (extracted).
 
 ### Gain stage
 
-M2 (7 instances of 2 x 2 um, 4.0 mA) is kept small so that it loads D1 lightly. It is coupled
-through C_c1 (1.54 pF, about 25 times its input) and biased from VB2 through R_b2 (9.8 kohm).
-Its load, R_D2 (84 ohm) with L_D2 ({coils['L_D2']:g} nH), peaks near 10 GHz. The two stages are
+M2 (7 instances of 2 x 4 um, 56 um in all) carries 5.0 mA, about 89 uA/um. At half that width
+and 4 mA it ran deep in velocity saturation (VDSAT 0.34 V), where its gm fell with temperature
+and its current bought little gain, so S21 missed 8 dB at the slow, hot corner with low rppd
+(F18). The wider device loads D1 more, which the retuned coils absorb. It is coupled through
+C_c1 (1.54 pF) and biased from VB2 through R_b2 (9.8 kohm). Its load, R_D2 (73 ohm) with L_D2
+({coils['L_D2']:g} nH), peaks near 10 GHz. The two stages are
 stagger-tuned, so the common-gate stage carries the low band and the gain stage lifts the top:
 at tt it gives {st['cs_gain_3g1_db']:.1f} dB at 3.1 GHz and {st['cs_gain_10g6_db']:.1f} dB at
 10.6 GHz (extracted). The stagger leaves a mid-band peak, and the flatness row is open (see
@@ -759,53 +776,59 @@ Known limits).
 
 ### Output follower
 
-M3 (8 instances of 5 x 2 um) follows D2 at 6.5 mA into 50 ohm through C_out (3.0 pF), with M4
-(390 um, l = 0.2 um) as its sink. It loses {-st['sf_gain_6g_db']:.1f} dB at 6 GHz (tt,
-extracted) but drives the load over the whole band without a coil. The current is 6.5 mA rather
-than the first 3 mA because at 5 mA the follower set the compression point at ff_cold_low. Above
-6.5 mA the gain stage sets it, and 7.7 mA gained only 0.2 dB (F14).
+M3 (8 instances of 5 x 2.4 um) follows D2 at 5.8 mA into 50 ohm through C_out (3.0 pF), with M4
+(156 um, l = 0.2 um) as its sink. It loses {-st['sf_gain_6g_db']:.1f} dB at 6 GHz (tt,
+extracted) but drives the load over the whole band without a coil. M4 was 390 um wide, and its
+drain capacitance at RFOUT cost gain and output match, so it was narrowed to 156 um (F18). With
+less gain in the middle of the band the follower no longer sets the compression point.
 
 G3 is biased from the follower's own drain supply VDDB through R_b3 (9.8 kohm), so M3 runs at
 VDS = VGS and M4 keeps all the headroom that is left. A diode stack hung from VDD carried 3 to
 16 uA over the corners, tracked VGS3 badly and left M4 34 mV over VDSAT at ss_hot (F8). M4 is
-wide and short for a low VDSAT, and keeps {hot['m4_margin_mv']:.0f} mV at ss_hot.
+short for a low VDSAT, and keeps {hot['m4_margin_mv']:.0f} mV at ss_hot.
 
 ### Bias
 
 The 100 uA reference sunk at IBIAS feeds a diode of l = 2 um, which sends 50 uA into a PMOS
 diode. PMOS copies of l = 1 um then feed one copy of each stage device, each held near its own
-device's VDS. VG1 comes from a replica of one M1 unit fed with 175 uA (I1 / 20). Its source
-resistor is 537 ohm, 20 times R_s plus L_s's DC resistance, because that resistance sits in
+device's VDS. VG1 comes from a replica of one M1 unit fed with 150 uA (I1 / 20). Its source
+resistor is 594 ohm, 20 times R_s plus L_s's DC resistance, because that resistance sits in
 M1's source outside the core. The resistor must follow the coil: a sweep of L_s that left it at
 the old value set VG1 low and showed headroom that was not there (F11). A resistor from the
 replica's gate to its drain holds the drain near M1's VDS (F5). VB2 and VB4 come from copies of
-M2 and M4 at 100 and 50 uA, whose widths were set in simulation (M2's copy is 0.76 um against a
-plain ratio of 0.70 um, from the narrow-width effect). Every bias output has a 2 kohm, 5 pF
+M2 and M4 at 100 and 50 uA, whose widths were set in simulation (M2's copy is 1.38 um against a
+plain ratio of 1.12 um, from the narrow-width effect). Every bias output has a 2 kohm, 5 pF
 filter (16 MHz), which settles within 0.3 us of power-up (F4).
 
 At tt the stage currents are {ht['i_m1_ma']:.2f}, {ht['i_m2_ma']:.2f} and {ht['i_m3_ma']:.2f} mA
-against 3.5, 4.0 and 6.5 mA, and M1 carries {ht['m1_replica_ratio']:.2f} times 20 replica currents
+against 3.0, 5.0 and 5.8 mA, and M1 carries {ht['m1_replica_ratio']:.2f} times 20 replica currents
 (schematic, headroom bench). These currents depart from the first budget of 2.0, 2.5 and 3.0 mA,
-which gave 6.0 dB of S21 and 6.2 dB of noise figure at 10.6 GHz (F3). The supply power stays at
+which gave 6.0 dB of S21 and 6.2 dB of noise figure at 10.6 GHz (F3). They are fixed by the
+mirror and do not track temperature or rppd, because the currents buy little gain once M2 runs
+at a moderate density (F18). The supply power stays at
 {corner_value(x.values, 'power', 'tt'):.2f} mW at tt, within 20 mW.
 
 ### Supply filters
 
-The baseband shares the die, so both supply branches are filtered. R_F1 (4.0 ohm, five 20 ohm
+The baseband shares the die, so both supply branches are filtered. R_F1 (6.6 ohm, five 33 ohm
 rppd sections) and C_F1 (58.8 pF) feed VDDF, the gain stages' loads, with a corner near
-680 MHz. R_F2 (5.0 ohm) and C_F2 (39.2 pF) feed VDDB, the follower's drain, near 810 MHz,
-because M3's Cgd would otherwise carry raw VDD ripple into D2. The resistors are low on purpose.
-At 1.14 V every millivolt they drop is taken from M1's headroom, and below the filters' corners
-C_out and the coupling capacitors block the ripple instead. The worst supply-to-output gain is
+410 MHz. R_F2 (5.0 ohm) and C_F2 (39.2 pF) feed VDDB, the follower's drain, near 810 MHz,
+because M3's Cgd would otherwise carry raw VDD ripple into D2. The resistors are low because
+at 1.14 V every millivolt they drop is taken from M1's headroom, and below the filters' corners
+C_out and the coupling capacitors block the ripple instead. R_F1 was 4 ohm until the wider M2
+raised the gain stage's gain below 1 GHz. VDDF's ripple reaches D2 both through R_D2 and through
+D1 and M2, and at 4 ohm the supply then reached RFOUT at -12.2 dB near 750 MHz at one crossing
+(F20). The worst supply-to-output gain is
 {corner_value(x.values, 'psr', psr_corner):.1f} dB, at {v['psr_f_mhz']:.0f} MHz at {psr_corner}
 (extracted), against -12 dB.
 
 ### Headroom at 1.14 V
 
-At 1.14 V every stage is bound by headroom, so the slow corners take the high rppd values
-(larger drops) and the fast ones the low values. At ss_hot M1's drain sits
-{hot['m1_vds'] * 1e3:.0f} mV above its source against a VDSAT of {hot['m1_vdsat'] * 1e3:.0f} mV, M4
-keeps {hot['m4_margin_mv']:.0f} mV and the replica's PMOS feed {hot['feed_margin_mv']:.0f} mV
+At 1.14 V every stage is bound by headroom. The input stage has the least of it at ff_hot,
+where the high rppd values give the largest load drop, while ss_hot takes the low values, which
+give the lowest gain. At ff_hot M1's drain sits
+{ffh['m1_vds'] * 1e3:.0f} mV above its source against a VDSAT of {ffh['m1_vdsat'] * 1e3:.0f} mV. At
+ss_hot M4 keeps {hot['m4_margin_mv']:.0f} mV and the replica's PMOS feed {hot['feed_margin_mv']:.0f} mV
 (schematic, headroom bench). The noise figure is worst at {nf_corner}
 ({corner_value(x.values, 'nf', nf_corner):.2f} dB extracted), where hot devices and the low gain
 of the slow corner meet.
@@ -813,12 +836,12 @@ of the slow corner meet.
 ### Drawn core
 
 The core is drawn with the RF nets short on the top metals, next to their coil pads, because the
-first drawing lost 4 dB of S21 at ss_hot to wide Metal3 runs (F12). The extracted core now has a
-little more gain than the schematic, {corner_value(x.values, 's21', 'ss_hot'):.2f} against
-{corner_value(s.values, 's21', 'ss_hot'):.2f} dB of lowest S21 at ss_hot, because the schematic's
-pre-layout parasitics and wire-load estimates are cautious (F13). The output still compresses
-when D2 meets M2's VDSAT (F14), so the extra gain moves the input P1dB down, to {corner_value(x.values, 'p1db', 'ff_cold_low'):.2f} dBm
-against {corner_value(s.values, 'p1db', 'ff_cold_low'):.2f} dBm at ff_cold_low.
+first drawing lost 4 dB of S21 at ss_hot to wide Metal3 runs (F12). The extracted core has
+{corner_value(x.values, 's21', 'ss_hot'):.2f} dB of lowest S21 at ss_hot against
+{corner_value(s.values, 's21', 'ss_hot'):.2f} dB on the schematic, whose pre-layout parasitics and
+wire-load estimates differ from the drawing (F13). The input P1dB at ff_cold_low is
+{corner_value(x.values, 'p1db', 'ff_cold_low'):.2f} dBm extracted against
+{corner_value(s.values, 'p1db', 'ff_cold_low'):.2f} dBm on the schematic.
 """)
     return text + "\n"
 
@@ -954,9 +977,9 @@ def gather(args):
     sp, noise, psr, compression, further = {}, {}, {}, {}, {}
     psr_f = {}
     for corner in CORNERS:
-        curves, figures = sp_curves(x.data("sp", corner))
-        agree(figures["s21_min_db"], corner_value(x.values, "s21", corner), f"S21 at {corner}")
-        agree(figures["s11_max_db"], corner_value(x.values, "s11", corner), f"S11 at {corner}")
+        curves, sp_figures = sp_curves(x.data("sp", corner))
+        agree(sp_figures["s21_min_db"], corner_value(x.values, "s21", corner), f"S21 at {corner}")
+        agree(sp_figures["s11_max_db"], corner_value(x.values, "s11", corner), f"S11 at {corner}")
         sp[corner] = curves
         curves, figures = noise_curve(x.data("noise", corner))
         agree(figures["nf_max_db"], corner_value(x.values, "nf", corner), f"NF at {corner}")
@@ -971,6 +994,9 @@ def gather(args):
         for bench in ("sp", "noise", "p1db"):
             names = [name for name, _, _, b in FURTHER if b == bench]
             further[corner] |= read_figures(os.path.join(x.data(bench, corner), "post.log"), names)
+        for name in AIMS:
+            agree(sp_figures[name], further[corner][name], f"{name} at {corner}")
+    agree(further["tt"]["s21_ripple_db"], corner_value(x.values, "s21_ripple", "tt"), "S21 ripple at tt")
 
     stage_names = [f"{stage}_gain_{tag}_db" for stage in ("cg", "cs", "sf") for tag in ("3g1", "6g", "10g6")]
     headroom_names = ["m1_vds", "m1_vdsat", "m1_margin_mv", "m4_margin_mv", "feed_margin_mv",
@@ -980,6 +1006,7 @@ def gather(args):
         "stages_tt": read_figures(os.path.join(x.data("sp", "tt"), "post.log"), stage_names),
         "headroom_tt": read_figures(os.path.join(s.data("headroom", "tt"), "run.log"), headroom_names),
         "headroom_hot": read_figures(os.path.join(s.data("headroom", "ss_hot"), "run.log"), headroom_names),
+        "headroom_ff_hot": read_figures(os.path.join(s.data("headroom", "ff_hot"), "run.log"), headroom_names),
         "power": read_figures(os.path.join(x.data("power", "tt"), "run.log"), ["i_total_ma"]),
     }
     psr_corner = max(CORNERS, key=lambda k: corner_value(x.values, "psr", k))

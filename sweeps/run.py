@@ -17,7 +17,7 @@ import rnmfit  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 from rnmfit import FitError  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_low"]
+CORNERS = ["tt", "ss_hot", "ff_hot", "ff_cold", "ff_cold_low"]
 FIT_DIR = os.path.join("build", "sweeps", "fit")
 FIT_COMMAND = ["signoff", "sim", "signoff/lna.toml", "model", "--corner", ",".join(CORNERS),
                "-j", "2", "--out", FIT_DIR]

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Tests of layout/cpara.py."""
 import os
 import subprocess
@@ -43,11 +42,3 @@ class Scale(unittest.TestCase):
                            capture_output=True, text=True)
         self.assertEqual(r.returncode, 1)
         self.assertFalse(os.path.exists(out))
-
-
-if __name__ == "__main__":
-    runner = unittest.TextTestRunner(verbosity=1)
-    result = runner.run(unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__]))
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Known-answer tests of doc/datasheet.py's reading, measuring and picking code."""
 import hashlib
 import json
@@ -62,7 +61,7 @@ class Values(unittest.TestCase):
         self.assertIsNone(datasheet.summary(self.values, "nf"))
 
     def test_corner_value(self):
-        self.assertEqual(datasheet.corner_value(self.values, "s21", "ss_cold"), 12.03)
+        self.assertEqual(datasheet.corner_value(self.values, "s21", "ff_hot"), 12.03)
         with self.assertRaises(DataError):
             datasheet.corner_value(self.values, "s21_mismatch", "ss_hot")
         with self.assertRaises(DataError):
@@ -75,6 +74,24 @@ class Values(unittest.TestCase):
     def test_missing(self):
         with self.assertRaises(DataError):
             datasheet.read_values(os.path.join(CASES, "no_such_values.csv"))
+
+
+class Limits(unittest.TestCase):
+    def test_wording(self):
+        # the specification asks for K above 1 and abs(delta) below 1; other rows include the bound
+        self.assertEqual(datasheet.limit_text({"name": "k", "figure": "sp.k_min", "min": 1}), "> 1")
+        self.assertEqual(datasheet.limit_text({"name": "delta", "figure": "sp.delta_max", "max": 1}), "< 1")
+        self.assertEqual(datasheet.limit_text({"name": "s21", "figure": "sp.s21_min_db", "min": 8}), ">= 8")
+        self.assertEqual(datasheet.limit_text({"name": "nf", "figure": "noise.nf_max_db", "max": 6}), "<= 6")
+        with self.assertRaises(DataError):
+            datasheet.limit_text({"name": "drop", "figure": "headroom.rd1_drop_mv"})
+
+    def test_aims(self):
+        self.assertEqual(datasheet.further_cell(-5.1, "s22_max_db"), "*-5.10*")
+        self.assertEqual(datasheet.further_cell(-8.2, "s22_max_db"), "-8.20")
+        self.assertEqual(datasheet.further_cell(4.63, "s21_ripple_db"), "*4.63*")
+        self.assertEqual(datasheet.further_cell(2.5, "s21_ripple_db"), "2.50")
+        self.assertEqual(datasheet.further_cell(11.7, "s21_6g_db"), "11.70")
 
 
 class Texts(Scratch):
@@ -291,11 +308,3 @@ class Commit(Scratch):
         self.assertEqual(datasheet.changed_inputs(self.d, self.commit, runs), [])
         runs = [Recorded({"ip/lna.sp": "0" * 64, "ip/lna_cg.sp": same})]
         self.assertEqual(datasheet.changed_inputs(self.d, self.commit, runs), ["ip/lna.sp", "ip/lna_cg.sp"])
-
-
-if __name__ == "__main__":
-    runner = unittest.TextTestRunner(verbosity=1)
-    result = runner.run(unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__]))
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)

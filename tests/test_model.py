@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-"""Known-answer tests of the real-number model, its fit and its bench (python3 tests/test_model.py)."""
+"""Known-answer tests of the real-number model, its fit and its bench."""
 import importlib.util
 import math
 import os
@@ -361,11 +360,3 @@ class Bench(unittest.TestCase):
         params = {"fs_hz": 2e11, "poles": [complex(-1e5, 1e10)]}
         with self.assertRaises(bench.BenchError):
             bench.settle_samples(params)
-
-
-if __name__ == "__main__":
-    runner = unittest.TextTestRunner(verbosity=1)
-    result = runner.run(unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__]))
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)

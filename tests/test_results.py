@@ -1,6 +1,6 @@
-#!/usr/bin/env python3
 """Tests of doc/results.py."""
 import os
+import shutil
 import sys
 import tempfile
 import unittest
@@ -61,8 +61,52 @@ class Worst(unittest.TestCase):
             os.remove(path)
 
 
-if __name__ == "__main__":
-    result = unittest.main(exit=False, verbosity=0).result
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+class Figures(unittest.TestCase):
+    def setUp(self):
+        self.d = tempfile.mkdtemp(prefix="results_test_")
+        self.values = os.path.join(self.d, "values.csv")
+        with open(self.values, "w") as fh:
+            fh.write(HEADER + "s21_ripple,tt,4.63,dB,configured\nk,tt,50.7,,configured\n")
+        for n, corner in enumerate(results.CORNERS):
+            self.log(corner, f"s21_ripple_db = {4.63 + n:g}\ns22_max_db = {-5.9 - n:g}\n")
+
+    def tearDown(self):
+        shutil.rmtree(self.d)
+
+    def log(self, corner, text):
+        folder = os.path.join(self.d, "sp", corner)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "post.log"), "w") as fh:
+            fh.write(text)
+
+    def test_every_corner(self):
+        got = results.bench_figures(self.values, results.read(self.values)[0])
+        self.assertEqual(got[("s21_ripple", "ff_cold_low")], 8.63)
+        self.assertEqual(got[("s22", "ss_hot")], -6.9)
+        lines = results.table([("extracted", (got, set(), ["k", "s21_ripple"]))])
+        self.assertIn("| S21 ripple 3.1-10.6 GHz (own row at tt) | <= 2 (tt), aim <= 3 dB | extracted | "
+                      "4.63 | 5.63 | 6.63 | 7.63 | 8.63 |", lines)
+        self.assertIn("| K, lowest 0.1-20 GHz | > 1 | extracted | 50.70 | - | - | - | - |", lines)
+        self.assertIn("| S22, highest 3.1-10.6 GHz (no row) | aim <= -8 dB | extracted | "
+                      "-5.90 | -6.90 | -7.90 | -8.90 | -9.90 |", lines)
+        # a run without the ripple row shows the ripple against its aim alone
+        lines = results.table([("schematic", (got, set(), ["k"]))])
+        self.assertIn("| S21 ripple 3.1-10.6 GHz (own row at tt) | aim <= 3 dB | schematic | "
+                      "4.63 | 5.63 | 6.63 | 7.63 | 8.63 |", lines)
+
+    def test_missing_log(self):
+        os.remove(os.path.join(self.d, "sp", "ff_hot", "post.log"))
+        with self.assertRaises(SystemExit):
+            results.bench_figures(self.values, {})
+
+    def test_garbled_and_twice(self):
+        for text in ("s21_ripple_db = 4.6e\ns22_max_db = -5.9\n", "s22_max_db = -5.9\n",
+                     "s21_ripple_db = 4.6\ns21_ripple_db = 4.6\ns22_max_db = -5.9\n"):
+            self.log("tt", text)
+            with self.assertRaises(SystemExit):
+                results.bench_figures(self.values, {})
+
+    def test_disagrees_with_the_row(self):
+        self.log("tt", "s21_ripple_db = 2.31\ns22_max_db = -5.9\n")
+        with self.assertRaises(SystemExit):
+            results.bench_figures(self.values, results.read(self.values)[0])

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Known-answer tests of benches/rfmeas.py."""
 import math
 import os
@@ -248,11 +247,3 @@ class Files(unittest.TestCase):
             fh.write("-30 p1db_-30.txt\n")
         with self.assertRaises(MeasureError):
             rfmeas.bench_p1db(self.d)
-
-
-if __name__ == "__main__":
-    runner = unittest.TextTestRunner(verbosity=1)
-    result = runner.run(unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__]))
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Known-answer tests of sweeps/run.py."""
 import math
 import os
@@ -249,11 +248,3 @@ class Testbench(unittest.TestCase):
                            capture_output=True)
         with self.assertRaises(SweepError):
             run.read_record(out, 4)
-
-
-if __name__ == "__main__":
-    runner = unittest.TextTestRunner(verbosity=1)
-    result = runner.run(unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__]))
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
