@@ -958,7 +958,7 @@ def unwrap(text):
 def gather(args):
     root = os.path.abspath(args.root or os.path.join(args.run, "..", ".."))
     runs = {name: Run(args.run, name) for name in RUNS}
-    commit = git(root, "rev-parse", "--short=7", "HEAD").strip()
+    commit = git(root, "rev-parse", "--short=7", args.commit or "HEAD").strip()
     changed = changed_inputs(root, commit, runs.values())
     commit_text = commit + (f" (with {', '.join(changed)} changed from it)" if changed else "")
     if changed:
@@ -1051,6 +1051,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="datasheet.py")
     parser.add_argument("--run", default="build/signoff", help="folder of the runs lna, lna_schematic, lna_core")
     parser.add_argument("--root", help="the project those runs were made in (default: RUN/../..)")
+    parser.add_argument("--commit", help="the commit of ROOT the runs were made at (default: its HEAD)")
     parser.add_argument("--out", default=HERE, help="where datasheet.md and the plots go")
     parser.add_argument("--no-model", action="store_true", help="leave out the model section")
     args = parser.parse_args(argv[1:])
