@@ -36,9 +36,10 @@ README's results table holds every figure of that run.
    * - R4
      - high
      - compression at the highest-gain corner meets the follower's current
-     - follower at 6.5 mA; compression now set by M2's swing at D2 (F14)
-     - open: p1db -21.45 dBm extracted at ff_cold_low (schematic -19.51, met), pending with
-       p1db_mismatch (-21.89 dBm), CI run of commit 0d21374 with the -44 dBm reference (F16)
+     - follower at 6.5 mA; compression then set by M2's swing at D2 (F14), mended by the wider M2
+       and the lower mid-band gain (F18)
+     - mended: p1db -17.99 dBm extracted at ff_cold_low, p1db_mismatch -18.13 dBm (sign-off run
+       of commit 6453c5b, below)
    * - R5
      - medium
      - M3's Cgd carries raw VDD ripple into D2
@@ -89,8 +90,7 @@ README's results table holds every figure of that run.
      - medium
      - gain not flat (3.3 dB ripple at tt)
      - stagger tuning re-balanced on the schematic (3.3 dB at tt after F10)
-     - open: s21_ripple 4.63 dB at tt extracted, pending; flattening trades against S21 at
-       3.1 GHz at ss_hot (F14)
+     - open: s21_ripple 2.29 dB at tt extracted (commit 6453c5b), pending; four attempts in F19
    * - R14
      - medium
      - benches probed devices by name
@@ -143,3 +143,94 @@ README's results table holds every figure of that run.
      - lna_core takes its layout in signoff/lna.toml, so every locked row runs on the extracted
        core at the five corners
      - signoff/lna.toml in CI: every locked row judged on the extracted netlist
+
+Review of the drawn core and of the gain mend
+---------------------------------------------
+
+The findings R22-R30, R33 and R35 of the review of the drawn core and of the plan to mend the
+gain's spread and shape. R31, R32 and R34 belong to the gain-step and power-down modes, which
+are not built yet (signoff/pending). Unless a row says otherwise, "sign-off" is ``signoff run``
+of signoff/lna.toml (extracted core) and signoff/lna_schematic.toml (schematic) on commit
+6453c5b, and
+"crossings" is ``make crossings`` on commit 6453c5b (doc/crossings.md, RF rows on
+the extracted core, headroom on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 25 37
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - shown by
+   * - R22
+     - high
+     - ss, 1.14 V, 85 C with bcs passives missed S21 (7.70 dB) and nearly NF (5.94 dB)
+     - lock copied (ss_hot takes bcs passives, ss_cold retired); M2 twice as wide at 5.0 mA for
+       a lower current density, retuned coils (F18)
+     - sign-off: S21 9.25 dB and NF 5.86 dB at ss_hot, s21_mismatch 8.91 dB (extracted)
+   * - R23
+     - high
+     - M1 24 mV over VDSAT at ff, 1.14 V, 85 C with high rppd
+     - lock copied (ff_hot); M1 at 3.0 mA, so R_D1's drop is 0.55 V at tt (F18)
+     - m1_headroom in the sign-off run of lna_schematic at ff_hot, and the crossings' headroom
+       columns (schematic): every crossing above 50 mV
+   * - R24
+     - high
+     - the extracted core compressed below -20 dBm at every cold crossing
+     - lower and flatter middle of the band, M2's VDSAT lower (F18)
+     - sign-off: p1db -17.99 dBm at ff_cold_low, p1db_mismatch -18.13 dBm; crossings: p1db at
+       every crossing on the extracted core
+   * - R25
+     - medium
+     - flatness followed rppd and only tt was seen
+     - sp.s21_ripple_db printed at every corner in the README's table and the datasheet, and at
+       every crossing (aim 3 dB)
+     - sign-off: 2.29 dB at tt (row open, F19), 2.37-2.91 dB at the other corners; crossings'
+       ripple column
+   * - R26
+     - medium
+     - fixed stage currents let gain fall with temperature
+     - departure: the currents stay fixed by the mirror, because they buy little gain (M2 25 %
+       higher gave +0.25 dB at ss_hot); the gain's floor was raised at its cause, M2's current
+       density (F18, README)
+     - crossings, cold and hot pairs: S21 at 3.1 GHz at ss, 1.14 V with bcs passives falls from
+       11.65 dB at -40 C to 9.25 dB at 85 C, against 10.45 and 7.70 dB before
+   * - R27
+     - medium
+     - the crossings ran on the schematic only
+     - crossings/run.py runs sp, noise, psr, p1db and function on the extracted core and
+       headroom on the schematic
+     - doc/crossings.md; tests/test_crossings.py
+   * - R28
+     - low
+     - the datasheet stated K >= 1 and abs(delta) <= 1
+     - the datasheet and the README's table say K > 1 and abs(delta) < 1
+     - doc/datasheet.md; tests/test_datasheet.py
+   * - R29
+     - low
+     - six unit-test files each carried a runner
+     - make unit runs python3 -m unittest discover -s tests
+     - make unit in CI (145 tests)
+   * - R30
+     - low
+     - poor output match with no row
+     - S22 printed at every corner and crossing against an aim of -8 dB; M4 narrowed from 390 to
+       156 um, which lowered S22 by about 0.5 dB (F18)
+     - sign-off: S22 -6.4 dB at tt, -5.6 dB at ff_cold (aim not reached, signoff/pending)
+   * - R33
+     - high
+     - a self-biased loop could start wrong with nothing to fail it
+     - no loop was built: the bias is still the plain mirror from IBIAS (R26), so no start-up
+       row was added
+     - ip/lna_bias.sp; the function row powers the amplifier up at every corner (11.97 dB or
+       more, sign-off)
+   * - R35
+     - medium
+     - the CG replica copies a coil resistance in rppd
+     - kept, resized to L_s's 6.55 nH (594 ohm); M1's current and R_D1's drop are printed at
+       every crossing, and M1's margin holds at ff_hot
+     - crossings' M1 current and R_D1 drop columns at the rppd bcs and wcs crossings;
+       m1_headroom at ff_hot (sign-off)
+

@@ -4,7 +4,7 @@
 
 These records are too long for CI, so they run through the real-number model (model/lna_rnm.sv in Icarus) instead of the transistors. Every figure on this page comes from the model, fitted by the model bench to the extracted core with its inductor models at each corner, with the model's noise off.
 
-Run: commit 4869764 with uncommitted changes, 2026-12-23 15:49 UTC, `python3 sweeps/run.py`. The fit ran as `signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_low -j 2 --out build/sweeps/fit` (exit code 0), at the corners tt, ss_hot, ss_cold, ff_cold, ff_cold_low.
+Run: commit 6453c5b, 2026-12-24 03:02 UTC, `python3 sweeps/run.py`. The fit ran as `signoff sim signoff/lna.toml model --corner tt,ss_hot,ff_hot,ff_cold,ff_cold_low -j 2 --out build/sweeps/fit` (exit code 0), at the corners tt, ss_hot, ff_hot, ff_cold, ff_cold_low.
 
 ## Ultra-wideband pulses
 
@@ -12,16 +12,16 @@ A Gaussian pulse 500 MHz wide (full width of its power spectrum at -10 dB, envel
 
 | corner | carrier | peak correlation | lag (ps) | source |
 |---|---|---|---|---|
-| tt | 4 GHz | 0.9981 | 120 | model |
-| tt | 8 GHz | 0.9997 | 95 | model |
-| ss_hot | 4 GHz | 0.9976 | 125 | model |
-| ss_hot | 8 GHz | -0.9997 | 35 | model |
-| ss_cold | 4 GHz | 0.9980 | 125 | model |
-| ss_cold | 8 GHz | -0.9996 | 35 | model |
-| ff_cold | 4 GHz | 0.9988 | 110 | model |
-| ff_cold | 8 GHz | -0.9996 | 30 | model |
-| ff_cold_low | 4 GHz | 0.9990 | 110 | model |
-| ff_cold_low | 8 GHz | -0.9995 | 30 | model |
+| tt | 4 GHz | -0.9989 | 5 | model |
+| tt | 8 GHz | -0.9990 | 30 | model |
+| ss_hot | 4 GHz | 0.9972 | 120 | model |
+| ss_hot | 8 GHz | 0.9986 | 90 | model |
+| ff_hot | 4 GHz | -0.9978 | 15 | model |
+| ff_hot | 8 GHz | 0.9992 | 95 | model |
+| ff_cold | 4 GHz | 0.9978 | 125 | model |
+| ff_cold | 8 GHz | -0.9981 | 30 | model |
+| ff_cold_low | 4 GHz | 0.9982 | 125 | model |
+| ff_cold_low | 8 GHz | -0.9985 | 30 | model |
 
 ## Group delay
 
@@ -29,24 +29,24 @@ A baseband Gaussian (sigma 15 ps, 1 mV peak) drives the model; the ratio of the 
 
 | corner | spread (ps) | lowest (ps) | at (GHz) | highest (ps) | at (GHz) | source |
 |---|---|---|---|---|---|---|
-| tt | 19.7 | 55.4 | 10.60 | 75.1 | 5.75 | model |
-| ss_hot | 15.2 | 56.0 | 10.60 | 71.1 | 3.10 | model |
-| ss_cold | 18.0 | 54.4 | 10.60 | 72.3 | 3.10 | model |
-| ff_cold | 28.2 | 54.5 | 10.60 | 82.7 | 5.71 | model |
-| ff_cold_low | 27.3 | 54.8 | 10.60 | 82.0 | 5.71 | model |
+| tt | 30.5 | 43.6 | 10.60 | 74.1 | 3.10 | model |
+| ss_hot | 24.0 | 47.4 | 10.60 | 71.4 | 3.10 | model |
+| ff_hot | 31.5 | 42.6 | 10.60 | 74.1 | 3.10 | model |
+| ff_cold | 31.8 | 42.9 | 10.60 | 74.7 | 3.10 | model |
+| ff_cold_low | 31.4 | 43.3 | 10.60 | 74.7 | 3.10 | model |
 
 ## Input P1dB across the band
 
 A tone stepped from -40 to -4 dBm in 1 dB steps at each frequency; the gain of each step comes from the tone's amplitude at RFOUT against RFIN over 12 periods after the step has settled, and P1dB is the drive at which it first falls 1 dB below the gain at the lowest drive. Figures in dBm, all from the model.
 
-| GHz | tt | ss_hot | ss_cold | ff_cold | ff_cold_low |
+| GHz | tt | ss_hot | ff_hot | ff_cold | ff_cold_low |
 |---|---|---|---|---|---|
-| 3.1000 | -15.30 | -15.13 | -17.07 | -15.18 | -15.75 |
-| 4.0375 | -17.26 | -16.61 | -18.63 | -17.70 | -18.21 |
-| 4.9750 | -18.80 | -17.74 | -19.75 | -19.73 | -20.19 |
-| 5.9125 | -19.70 | -18.41 | -20.31 | -20.88 | -21.34 |
-| 6.8500 | -19.90 | -18.58 | -20.33 | -21.08 | -21.56 |
-| 7.7875 | -19.62 | -18.31 | -19.93 | -20.69 | -21.16 |
-| 8.7250 | -19.00 | -17.71 | -19.29 | -20.01 | -20.52 |
-| 9.6625 | -18.20 | -16.83 | -18.41 | -19.22 | -19.71 |
-| 10.6000 | -17.17 | -15.69 | -17.30 | -18.26 | -18.73 |
+| 3.1000 | -15.51 | -13.60 | -16.24 | -15.17 | -15.62 |
+| 4.0375 | -16.31 | -14.84 | -16.64 | -16.41 | -16.83 |
+| 4.9750 | -16.77 | -15.77 | -16.77 | -17.20 | -17.62 |
+| 5.9125 | -16.90 | -16.34 | -16.70 | -17.56 | -17.95 |
+| 6.8500 | -16.77 | -16.51 | -16.44 | -17.48 | -17.89 |
+| 7.7875 | -16.42 | -16.34 | -16.01 | -17.08 | -17.53 |
+| 8.7250 | -15.90 | -15.92 | -15.51 | -16.55 | -16.97 |
+| 9.6625 | -15.29 | -15.37 | -14.86 | -15.89 | -16.35 |
+| 10.6000 | -14.58 | -14.67 | -14.12 | -15.18 | -15.63 |
