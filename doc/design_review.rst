@@ -6,7 +6,9 @@ of the second review of the plan (2-1), with the failing case, its severity, the
 reason for none, and the run that shows it. Unless a row says otherwise, figures come from the
 CI run of commit 6e6141d: "extracted" is ``signoff run signoff/lna.toml`` (the extracted core
 with its inductor models), "schematic" is ``signoff run signoff/lna_schematic.toml``. The
-README's results table holds every figure of that run.
+README's results table of that commit held every figure of that run. Sizes and figures here
+are those of the circuit of 6e6141d; the mend of F18 has since changed M1, M2, M3, M4, R_D1,
+R_D2, XRR and the coils, and the second table below gives the present figures.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +73,7 @@ README's results table holds every figure of that run.
      - slow corners with low rppd hid the headroom limit at 1.14 V
      - lock copied (slow corners wcs, fast bcs, ff_cold_low added); circuit mended (F8, F10)
      - every locked row at the five corners in both configurations; the crossings show that
-       the low-rppd slow, hot case binds again once headroom is relieved (F15, pending)
+       the low-rppd slow, hot case binds again once headroom is relieved (F15, since mended: R22)
    * - R11
      - high
      - no margin left for the wiring
@@ -85,7 +87,7 @@ README's results table holds every figure of that run.
      - G3 biased from VDDB through R_b3, M4 390 um at l = 0.2 um (F8)
      - schematic row m4_headroom: 85.7 mV worst (ss_hot); every stage device and the feed
        keep 85 mV or more at the five corners; the crossings find M1 at 24 mV at ff, 1.14 V,
-       85 C, high rppd (F15, pending)
+       85 C, high rppd (F15, since mended: R23)
    * - R13
      - medium
      - gain not flat (3.3 dB ripple at tt)

@@ -182,7 +182,8 @@ All on the extracted core, `signoff sim signoff/lna.toml p1db --corner ff_cold_l
   of the design as built.
 - Fix: two more drives, -12 and -8 dBm, in benches/model_fit.sp. The planted fault that moves
   the model is L_D2 typed 21 nH for 2.1 nH (tests/faults/ld2_typo.patch), which the bench fits
-  (model S21 at 6 GHz 18.80 dB against 15.71 dB clean, tt). The L1 slip was not run again with
+  (model S21 at 6 GHz 18.80 dB against 15.71 dB clean, tt). Since F22 the patch plants 0.16 nH
+  for 1.6 nH, and the model was not fitted to that slip. The L1 slip was not run again with
   the longer sweep.
 
 ## F18. The gain followed M2's current density over temperature and rppd
