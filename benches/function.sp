@@ -15,7 +15,10 @@ rs src p1 50
 rl p2 0 50
 cpadi p1 0 60f
 cpado p2 0 60f
-xdut p1 p2 vdd 0 ibias lna
+* high gain, on with the supply
+vgs gs 0 0
+ven en 0 pwl(0 0 5n 0 25n {vdd})
+xdut p1 p2 vdd 0 ibias gs en lna
 .control
 set num_threads=1
 set wr_singlescale

@@ -7,7 +7,10 @@ rs p1 0 50
 rl p2 0 50
 cpadi p1 0 60f
 cpado p2 0 60f
-xdut p1 p2 vdd 0 ibias lna
+* high gain, on with the supply
+vgs gs 0 0
+ven en 0 pwl(0 0 5n 0 25n {vdd})
+xdut p1 p2 vdd 0 ibias gs en lna
 .control
 set num_threads=1
 

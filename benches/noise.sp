@@ -9,7 +9,10 @@ rs src p1 50 noisy=0
 rl p2 0 50 noisy=0
 cpadi p1 0 60f
 cpado p2 0 60f
-xdut p1 p2 vdd 0 ibias lna
+* high gain, on
+vgs gs 0 0
+ven en 0 {vdd}
+xdut p1 p2 vdd 0 ibias gs en lna
 .control
 set num_threads=1
 noise v(p2) vs lin 76 3.1e9 10.6e9 1

@@ -7,7 +7,10 @@ v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 v2 p2 0 dc 0 ac 0 portnum 2 z0 50
 cpadi p1 0 60f
 cpado p2 0 60f
-xdut p1 p2 vdd 0 ibias lna
+* high gain, on
+vgs gs 0 0
+ven en 0 {vdd}
+xdut p1 p2 vdd 0 ibias gs en lna
 .control
 set num_threads=1
 sp lin 400 50e6 20e9

@@ -1,6 +1,6 @@
 * lna: the core with its four Q = 10 inductors
-.subckt lna RFIN RFOUT VDD VSS IBIAS
-xcore RFIN RFOUT VDD VSS IBIAS IN_A SRC1 LS_B D1T D1 D2T D2 lna_core
+.subckt lna RFIN RFOUT VDD VSS IBIAS GS EN
+xcore RFIN RFOUT VDD VSS IBIAS GS EN IN_A SRC1 LS_B D1T D1 D2T D2 lna_core
 * L1: series line of the T-match
 xl1 IN_A SRC1 ind_q10 l=0.43n
 * L_s: T-match shunt
