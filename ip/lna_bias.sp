@@ -1,5 +1,5 @@
 * lna_bias: reference, PMOS mirror and the copies that bias M1, M2 and M4
-.subckt lna_bias IBIAS VG1 VB2 VB4 VDD VSS
+.subckt lna_bias IBIAS EN VG1 VB2 VB4 NPG VDD VSS
 
 * reference diode, l = 2 um; IBIAS sits near 0.67 V at tt
 XMREF IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=2

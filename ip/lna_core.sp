@@ -1,7 +1,7 @@
 * lna_core: the drawn core, everything but the four inductors
 .subckt lna_core RFIN RFOUT VDD VSS IBIAS GS EN IN_A SRC1 LS_B D1T D1 D2T D2
 xvddf VDD VDDF VDDB VSS lna_vddf
-xbias IBIAS VG1 VB2 VB4 VDD VSS lna_bias
+xbias IBIAS EN VG1 VB2 VB4 NPG VDD VSS lna_bias
 xcg RFIN IN_A SRC1 LS_B D1T D1 VG1 VDDF VSS lna_cg
 xcs D1 D2T D2 VB2 VDDF VSS lna_cs
 xsf D2 RFOUT VB4 VDDB VSS lna_sf
