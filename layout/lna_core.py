@@ -144,26 +144,27 @@ class Layout:
             it.next()
         return sorted(set(out))
 
-    def mos(self, kind, x, y, w, l, ng):
+    def mos(self, kind, x, y, w, l, ng, below=False):
         """An nmos or pmos PCell with its Activ's lower left at (x, y), fingers vertical, and a
-        gate strap (poly, contacts, Metal1) along the top. Returns the source/drain strips in
-        order (S D S ...), the Activ box and the gate strap's Metal1 box."""
+        gate strap (poly, contacts, Metal1) along the top, or along the bottom with below=True.
+        Returns the source/drain strips in order (S D S ...), the Activ box and the gate strap's
+        Metal1 box."""
         cell, trans = self.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
         activ = max(self.shapes_of(cell, trans, "Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         strips = [b for b in self.shapes_of(cell, trans, "Metal1") if b[3] - b[1] > 0.3]
         strips = sorted(set(strips), key=lambda b: b[0])
         gates = sorted({b for b in self.shapes_of(cell, trans, "GatPoly")}, key=lambda b: b[0])
-        top = activ[3]
+        edge, out = (activ[1], -1) if below else (activ[3], 1)
         gx1, gx2 = gates[0][0], gates[-1][2]
         if gx2 - gx1 < 0.30:
             # one short finger: widen the strap so that poly and Metal1 enclose a contact
             gx1, gx2 = (gx1 + gx2) / 2 - 0.15, (gx1 + gx2) / 2 + 0.15
-        self.box("GatPoly", gx1, top + 0.07, gx2, top + 0.55)
+        self.box("GatPoly", gx1, edge + out * 0.07, gx2, edge + out * 0.55)
         for g in gates:
-            self.box("GatPoly", g[0], g[3] - 0.01, g[2], top + 0.10)
+            self.box("GatPoly", g[0], g[1] + 0.01 if below else g[3] - 0.01, g[2], edge + out * 0.10)
         n = max(1, int((gx2 - gx1 - 0.14 - 0.16) / 0.36) + 1)
         pitch = (gx2 - gx1 - 0.14 - 0.16) / (n - 1) if n > 1 else 0
-        cy = top + 0.34
+        cy = edge + out * 0.34
         for i in range(n):
             cx = gx1 + 0.07 + 0.08 + i * pitch if n > 1 else (gx1 + gx2) / 2
             self.square("Cont", cx - 0.08, cy - 0.08, 0.16)
