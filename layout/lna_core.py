@@ -34,6 +34,12 @@ RF1_COUNT, RF1_W, RF1_L = 5, 10.0, 1.0
 RF2_COUNT, RF2_W, RF2_L = 4, 10.0, 0.5
 CF1_COUNT, CF1_SIDE, CF1_COLUMNS = 8, 70.0, 4
 CF2_COUNT, CF2_SIDE, CF2_COLUMNS = 6, 66.0, 3
+# power-down in lna_bias: columns of an NMOS under a PMOS, the EN pull-down and the clamps
+SWITCH_L = 0.13
+PD_COLUMNS = [("XMSN", 0.5, "XMPU", 2.0), ("XMCP", 0.5, "XMSP", 0.5), ("XMI1N", 0.5, "XMI1P", 1.0),
+              ("XMI2N", 1.0, "XMI2P", 2.0)]
+XMEN_W, XMEN_L = 0.15, 10.0
+CLAMP_W = 1.0
 
 UM = 1000
 LAYERS = {
@@ -228,6 +234,7 @@ RD2_X, RD2_Y = 357, 9.5
 RB2_X, RB2_Y = 375.5, 20.5
 VB2_Y, NB2I_Y = 48, 51
 VG1_Y, VSS_LEFT_Y, VDDF_Y = 96, 120, 161
+GS_PORT = (230, 0, 234, 4)
 
 # interface
 STUB_Y1, STUB_Y2 = 165, 175
@@ -491,6 +498,9 @@ def draw_rf(lay):
                  (VSS_RIGHT_X, 8)):
         stub(x, w)
 
+    # GS pin beside the common-gate row
+    lay.box("Metal3", GS_PORT[0], GS_PORT[1], GS_PORT[2], GS_PORT[3] + 2)
+
 
 # -------------------- region B (y 0 to 170, x 400 to 640): follower, sink and the M4 copy
 # interface stubs and port
@@ -637,6 +647,20 @@ PAIR_GAP = 1.0
 VSS_BUS = (16, 176, 624, 186)
 LOW_Y = {"NG1I": 188.0, "NB4I": 188.0, "IBIAS": 190.0}
 
+# power-down switches right of the pair: NMOS in its row, PMOS above in a well of their own
+PD_X, PD_PITCH, PD_PMOS_Y = 241.5, 2.0, 199.0
+PD_GATE = ["ON", "OFF", "EN", "OFF"]
+TRACK_Y = {"ON": 195.0, "OFF": 195.8, "EN": 196.6}
+NGP_Y = 197.4
+XMEN_X = 250.3
+PD_VDD = (300.0, 203.5, 306.0, 206.0)  # stack up to the trunk
+EN_PORT = (0, 310, 4, 314)
+EN_X, EN_Y = 7.0, 203.5
+
+# clamps under the VSS bus: drain on the left strip, substrate tie on the right
+CLAMPS = [("NG1I", 227.85), ("NB2I", 311.85), ("NB4I", 387.0)]
+CLAMP_Y, OFF_Y = 182.0, 184.5
+
 # bias filters: MIM lower left x, resistor centre x (between the two stubs)
 FILTERS = [("VG1", "NG1I", 76.0, 65.0), ("VB2", "NB2I", 392.0, 305.0),
            ("VB4", "NB4I", 578.0, 565.0)]
@@ -769,8 +793,7 @@ def draw_reference(lay, npg_x):
     top = xmref["activ"][3]
     strap = xmref["gate"]
 
-    # gates joined, XMREF diode
-    lay.box("Metal1", strap[2], strap[1], xmnp["gate"][0], strap[3])
+    # XMREF diode (XMNP's gate is NGP, drawn with the power-down switches)
     drain = xmref["strips"][1]
     lay.box("Metal1", drain[0], top - 0.1, drain[2], strap[1] + 0.05)
 
@@ -800,6 +823,156 @@ def draw_reference(lay, npg_x):
     lay.box("Metal2", IBIAS_PORT[0], y - 0.3, tap + 0.3, y + 0.3)
     lay.vias(1, IBIAS_PORT[0], y - 0.3, IBIAS_PORT[2], y + 0.3)
     lay.box("Metal3", IBIAS_PORT[0], y - 0.3, IBIAS_PORT[2], IBIAS_PORT[3])
+    return xmnp["gate"], tap + 0.3
+
+
+def draw_power_down(lay, npg_x, ngp_gate, ibias_end):
+    def centre(strip):
+        return (strip[0] + strip[2]) / 2
+
+    def mid_via(dev, which):
+        """Via1 half way up a strip; returns its centre."""
+        x, a = centre(dev["strips"][which]), dev["activ"]
+        y = (a[1] + a[3]) / 2
+        lay.strip_via(x, y - 0.2, y + 0.2)
+        return x, y
+
+    # columns: NMOS strap on top, PMOS strap below, their common gate line left of them
+    nmos, pmos = [], []
+    for i, (n, n_w, p, p_w) in enumerate(PD_COLUMNS):
+        x = PD_X + i * PD_PITCH
+        nmos.append(lay.mos("nmos", x, PAIR_Y, n_w, SWITCH_L, 1))
+        pmos.append(lay.mos("pmos", x, PD_PMOS_Y, p_w, SWITCH_L, 1, below=True))
+        gx = x - 0.5
+        lower, upper = nmos[-1]["gate"], pmos[-1]["gate"]
+        lay.box("Metal1", gx - 0.13, lower[1], lower[2], lower[3])
+        lay.box("Metal1", gx - 0.13, upper[1], upper[2], upper[3])
+        lay.box("Metal1", gx - 0.13, lower[1], gx + 0.13, upper[3])
+        y = TRACK_Y[PD_GATE[i]]
+        for k in (0, 1):
+            lay.vias(k, gx - 0.15, y - 0.25, gx + 0.15, y + 0.25)
+    n0, n1, n2, n3 = nmos
+    p0, p1, p2, p3 = pmos
+
+    # EN pull-down, gate on VDD through a poly head in the middle
+    cell, trans = lay.pcell("nmos", XMEN_X, PAIR_Y, w=f"{XMEN_W}u", l=f"{XMEN_L:g}u", ng="1")
+    en_pad, vss_pad = lay.shapes_of(cell, trans, "Metal1")
+    poly = lay.shapes_of(cell, trans, "GatPoly")[0]
+    mid = (poly[0] + poly[2]) / 2
+    lay.box("GatPoly", mid - 0.2, poly[3] - 0.05, mid + 0.2, poly[3] + 0.55)
+    lay.square("Cont", mid - 0.08, poly[3] + 0.22, 0.16)
+
+    # substrate tie, joined to the pair's
+    tie_y1, tie_y2 = PAIR_Y - 1.2, PAIR_Y - 0.6
+    lay.tie(PD_X - 1.3, tie_y1, XMEN_X + XMEN_L + 1.0, tie_y2)
+    lay.box("Metal1", PD_X - 1.9, tie_y1 + 0.02, PD_X - 1.2, tie_y2 - 0.02)
+    for strip in (n1["strips"][1], n2["strips"][0], n3["strips"][0], vss_pad):
+        lay.box("Metal1", strip[0], tie_y1 + 0.3, strip[2], strip[1] + 0.1)
+
+    # well and its tie on VDD; PMOS sources and XMEN's gate up to it
+    well_y1 = PD_PMOS_Y + max(p_w for n, n_w, p, p_w in PD_COLUMNS) + 0.7
+    rail = (PD_X - 0.6, well_y1, mid + 0.5, well_y1 + 0.6)
+    lay.tie(*rail, well=True)
+    lay.box("NWell", PD_X - 0.9, PD_PMOS_Y - 1.1, p3["activ"][2] + 1.3, rail[3] + 0.31)
+    for strip in (p0["strips"][1], p2["strips"][0], p3["strips"][0]):
+        lay.box("Metal1", strip[0], strip[3] - 0.1, strip[2], well_y1 + 0.3)
+    lay.box("Metal1", mid - 0.2, poly[3] + 0.17, mid + 0.2, well_y1 + 0.3)
+
+    # VDD from the well tie to the trunk
+    x1, y1, x2, y2 = PD_VDD
+    lay.vias(0, rail[2] - 3.0, rail[1] + 0.02, rail[2] - 0.02, rail[3] - 0.02)
+    lay.box("Metal2", rail[2] - 3.0, rail[1], x2, rail[3])
+    lay.box("Metal2", x1, rail[1], x2, y2)
+    lay.stack(x1, y1, x2, y2, "Metal2", "TopMetal1")
+    lay.box("TopMetal1", x1, y1, x2, VDD_TAP[1])
+
+    # IBIAS along the low routing to XMSN and XMSP
+    y = LOW_Y["IBIAS"]
+    x = centre(p1["strips"][1])
+    lay.box("Metal2", ibias_end - 0.6, y - 0.3, x + 0.145, y + 0.3)
+    for dev, which in ((n0, 0), (p1, 1)):
+        x, top = mid_via(dev, which)
+        lay.box("Metal2", x - 0.145, y - 0.3, x + 0.145, top)
+
+    # NGP: XMSN to XMCP under the row, up to XMSP, across to XMNP's gate
+    a, b = n0["strips"][1], n1["strips"][0]
+    lay.box("Metal1", a[0], PAIR_Y - 0.35, b[2], PAIR_Y + 0.05)
+    x, low = mid_via(n1, 0)
+    x, high = mid_via(p1, 0)
+    lay.box("Metal2", x - 0.145, low, x + 0.145, high)
+    gx = ngp_gate[0] + 0.5
+    lay.box("Metal1", gx, ngp_gate[1], gx + 0.5, NGP_Y + 0.25)
+    lay.vias(0, gx, NGP_Y - 0.25, gx + 0.5, NGP_Y + 0.25)
+    lay.box("Metal2", gx, NGP_Y - 0.15, x + 0.145, NGP_Y + 0.15)
+
+    # NPG from XMPU to the mirror's gate line
+    x, y = mid_via(p0, 0)
+    lay.box("Metal2", npg_x - 0.145, y - 0.15, x, y + 0.15)
+    lay.vias(1, npg_x - 0.145, y - 0.25, npg_x + 0.145, y + 0.25)
+
+    # OFF down to the clamps' line, ON; both onto their tracks
+    x, low = mid_via(n2, 1)
+    x, high = mid_via(p2, 1)
+    lay.box("Metal2", x - 0.145, OFF_Y - 0.15, x + 0.145, high)
+    lay.vias(1, x - 0.145, TRACK_Y["OFF"] - 0.15, x + 0.145, TRACK_Y["OFF"] + 0.15)
+    x, low = mid_via(n3, 1)
+    on_x, high = mid_via(p3, 1)
+    lay.box("Metal2", x - 0.145, low, x + 0.145, high)
+    lay.vias(1, x - 0.145, TRACK_Y["ON"] - 0.15, x + 0.145, TRACK_Y["ON"] + 0.15)
+
+    # XMEN's drain onto the EN track
+    x = XMEN_X - 0.45
+    lay.vias(0, x - 0.2, PAIR_Y - 0.05, x + 0.2, PAIR_Y + 0.35)
+    lay.box("Metal1", x, en_pad[1], en_pad[2], en_pad[3])
+    lay.box("Metal2", x - 0.145, PAIR_Y - 0.05, x + 0.145, TRACK_Y["EN"] + 0.15)
+    lay.vias(1, x - 0.15, TRACK_Y["EN"] - 0.15, x + 0.15, TRACK_Y["EN"] + 0.15)
+
+    # tracks
+    spans = {"ON": (PD_X - 0.65, on_x + 0.145), "OFF": (PD_X + PD_PITCH - 0.65, PD_X + 3 * PD_PITCH - 0.35),
+             "EN": (PD_X - 1.3, XMEN_X - 0.3)}
+    for net, (x1, x2) in spans.items():
+        lay.box("Metal3", x1, TRACK_Y[net] - 0.15, x2, TRACK_Y[net] + 0.15)
+
+    # EN from its port, beside the left edge and across to its track
+    lay.box("Metal3", EN_PORT[0], EN_PORT[1], EN_X + 0.5, EN_PORT[3])
+    lay.box("Metal3", EN_X - 0.5, EN_Y - 0.3, EN_X + 0.5, EN_PORT[3])
+    lay.vias(1, EN_X - 0.5, EN_Y - 0.3, EN_X + 0.5, EN_Y + 0.3)
+    lay.box("Metal2", EN_X - 0.5, EN_Y - 0.3, PD_X - 1.0, EN_Y + 0.3)
+    lay.vias(1, PD_X - 1.3, EN_Y - 0.3, PD_X - 1.0, EN_Y + 0.3)
+    lay.box("Metal3", PD_X - 1.3, TRACK_Y["EN"] - 0.15, PD_X - 1.0, EN_Y + 0.3)
+
+
+def draw_clamps(lay):
+    for net, x in CLAMPS:
+        dev = lay.mos("nmos", x, CLAMP_Y, CLAMP_W, SWITCH_L, 1)
+        drain, source = dev["strips"]
+        gate = dev["gate"]
+
+        # source to a tie on the right, tie up into the VSS bus
+        tie = (x + 1.3, CLAMP_Y - 0.5, x + 1.9, CLAMP_Y + CLAMP_W + 0.5)
+        lay.tie(*tie)
+        lay.stack(*tie, "Metal1", "Metal5")
+        lay.box("Metal1", source[0], tie[1], tie[2], tie[1] + 0.3)
+        lay.box("Metal1", source[0], tie[1], source[2], source[3])
+
+        # gate up to OFF
+        lay.box("Metal1", gate[0], gate[1], gate[2], OFF_Y + 0.2)
+        lay.vias(0, gate[0], OFF_Y - 0.2, gate[2], OFF_Y + 0.2)
+
+        # drain up to Metal3, across to NB2I's column or up to the low routing
+        cx, cy = (drain[0] + drain[2]) / 2, CLAMP_Y + CLAMP_W / 2
+        for k in (0, 1):
+            lay.vias(k, cx - 0.145, cy - 0.3, cx + 0.145, cy + 0.3)
+        if net == "NB2I":
+            lay.box("Metal3", stub_x(net) + 0.5, cy - 0.3, cx + 0.145, cy + 0.3)
+        else:
+            lay.box("Metal3", cx - 0.145, cy - 0.3, cx + 0.145, LOW_Y[net] + 0.3)
+        if net == "NB4I":
+            lay.vias(1, cx - 0.145, LOW_Y[net] - 0.3, cx + 0.145, LOW_Y[net] + 0.3)
+
+    # OFF under the VSS bus, from the buffer to the three clamps
+    first, last = CLAMPS[0][1], CLAMPS[-1][1]
+    lay.box("Metal2", first + 0.255, OFF_Y - 0.15, last + 0.555, OFF_Y + 0.15)
 
 
 def draw_filters(lay):
@@ -905,7 +1078,9 @@ def draw_bias(lay):
             lay.stack(x - w / 2, y1 + 0.5, x + w / 2, y2 - 0.5, "Metal3", "Metal5")
 
     npg_x = draw_mirror(lay)
-    draw_reference(lay, npg_x)
+    ngp_gate, ibias_end = draw_reference(lay, npg_x)
+    draw_power_down(lay, npg_x, ngp_gate, ibias_end)
+    draw_clamps(lay)
     draw_filters(lay)
     draw_supply(lay)
 
@@ -924,6 +1099,7 @@ PORTS = {
     "D1": ("TopMetal1", (D1_X, 0, D1_X + PAD, PAD)), "D2T": ("TopMetal1", (D2T_X, 0, D2T_X + PAD, PAD)),
     "D2": ("TopMetal1", (D2_X, 0, D2_X + PAD, PAD)),
     "VDD": ("TopMetal1", VDD_PORT), "VSS": ("TopMetal1", VSS_PORT), "IBIAS": ("Metal3", IBIAS_PORT),
+    "GS": ("Metal3", GS_PORT), "EN": ("Metal3", EN_PORT),
 }
 
 
