@@ -40,6 +40,44 @@ def read_table(path, ncols):
     return rows
 
 
+def read_columns(path, names=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    The header must name the scale and then exactly `names`, in order (any names when None);
+    returns a dict of lists keyed by the header's names."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as fh:
+        lines = [line for line in fh if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    if (header[0] not in ("time", "frequency") or len(set(header)) != len(header)
+            or names is not None and header[1:] != list(names)):
+        raise MeasureError(f"{path}: columns {header}, expected a scale and {names}")
+    cols = {h: [] for h in header}
+    for n, line in enumerate(lines[1:], 2):
+        parts = line.split()
+        if len(parts) != len(header):
+            raise MeasureError(f"{path}:{n}: {len(parts)} columns, expected {len(header)}")
+        try:
+            row = [float(p) for p in parts]
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: not a number: {line.strip()!r}")
+        if any(math.isnan(v) or math.isinf(v) for v in row):
+            raise MeasureError(f"{path}:{n}: nan or inf")
+        for h, v in zip(header, row):
+            cols[h].append(v)
+    if header[0] == "time":
+        # ngspice may repeat a time point at a breakpoint or at the stop time; the first is kept
+        keep = [0] + [i for i in range(1, len(cols["time"])) if cols["time"][i] != cols["time"][i - 1]]
+        cols = {h: [v[i] for i in keep] for h, v in cols.items()}
+    if len(cols[header[0]]) < 2:
+        raise MeasureError(f"{path}: too few rows to measure")
+    _check_sorted(cols[header[0]], path)
+    return cols
+
+
 def _check_sorted(x, what):
     for a, b in zip(x, x[1:]):
         if not b > a:
@@ -204,6 +242,137 @@ def p1db(pin_dbm, gain_db):
     raise MeasureError(f"no 1 dB compression up to {pin_dbm[-1]} dBm")
 
 
+# ----------------------------------------------------------------------------- gain step
+def gain_step(freqs, s21_hg_db, s21_lg_db, band=(3.1e9, 10.6e9), f_ref=6e9):
+    """High minus low gain at f_ref, and the largest distance of the step from it in the band."""
+    if not len(freqs) == len(s21_hg_db) == len(s21_lg_db):
+        raise MeasureError("gain step: sweeps of unequal length")
+    step = [h - l for h, l in zip(s21_hg_db, s21_lg_db)]
+    step_ref = interp(freqs, step, f_ref, "gain step")
+    f_w, flat = worst(_band(freqs, [abs(x - step_ref) for x in step], *band, "gain step"), "max")
+    return {"step_6g_db": step_ref, "step_flat_db": flat, "step_flat_f_ghz": f_w / 1e9}
+
+
+# ----------------------------------------------------------------------------- waveforms
+def crossing(t, v, level, rising, after=None):
+    """Time of the first crossing of `level` (rising or falling) after `after`, interpolated."""
+    _check_sorted(t, "crossing")
+    start = t[0] if after is None else after
+    for i in range(len(t) - 1):
+        if t[i + 1] <= start:
+            continue
+        a, b = v[i] - level, v[i + 1] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            tc = t[i] + (t[i + 1] - t[i]) * a / (a - b)
+            if tc >= start:
+                return tc
+    edge = "rising" if rising else "falling"
+    raise MeasureError(f"no {edge} crossing of {level:.4g} after {start:.4g} s")
+
+
+def _slice(t, v, t0, t1, what):
+    """Points of v(t) on [t0, t1], the ends interpolated; the run must cover the window."""
+    if not t1 > t0:
+        raise MeasureError(f"{what}: empty window {t0:.4g}-{t1:.4g} s")
+    _check_sorted(t, what)
+    tol = 1e-9 * max(abs(t1), 1e-12)
+    if t[0] > t0 + tol or t[-1] < t1 - tol:
+        raise MeasureError(f"{what}: window {t0:.4g}-{t1:.4g} s outside the run "
+                           f"{t[0]:.4g}-{t[-1]:.4g} s")
+    t0, t1 = max(t0, t[0]), min(t1, t[-1])
+    inner = [(x, y) for x, y in zip(t, v) if t0 < x < t1]
+    xs = [t0] + [x for x, _ in inner] + [t1]
+    ys = [interp(t, v, t0, what)] + [y for _, y in inner] + [interp(t, v, t1, what)]
+    return xs, ys
+
+
+def window_mean(t, v, t0, t1, what="mean"):
+    """Time average of v over [t0, t1] (trapezoids)."""
+    xs, ys = _slice(t, v, t0, t1, what)
+    area = sum((xs[i + 1] - xs[i]) * (ys[i] + ys[i + 1]) / 2 for i in range(len(xs) - 1))
+    return area / (t1 - t0)
+
+
+def window_abs_max(t, v, t0, t1, what="abs max"):
+    """Largest |v| over [t0, t1]."""
+    return max(abs(y) for y in _slice(t, v, t0, t1, what)[1])
+
+
+def deviation_pct(value, reference):
+    """Signed deviation of value from a positive reference, in percent."""
+    if not reference > 0:
+        raise MeasureError(f"deviation from a reference of {reference:.4g}")
+    return 100.0 * (value - reference) / reference
+
+
+def largest_abs(named):
+    """(name, value) of the largest |value| of a dict."""
+    if not named:
+        raise MeasureError("no values to choose from")
+    return max(named.items(), key=lambda kv: abs(kv[1]))
+
+
+def pd_current_ua(i_supply, i_reference=100e-6):
+    """Supply current beyond the reference's, in uA; i_supply is the current drawn (positive)."""
+    return (i_supply - i_reference) * 1e6
+
+
+# ----------------------------------------------------------------------------- envelope
+def envelope(t, v, f0, t0, t1):
+    """Sliding one-period DFT of the f0 tone on [t0, t1]: (times, peak amplitudes).
+
+    v is resampled linearly on 64 points a period; each amplitude covers the period whose last
+    sample is at its time."""
+    if f0 <= 0:
+        raise MeasureError("envelope needs f0 > 0")
+    n_per = 64
+    dt = 1.0 / (n_per * f0)
+    n = int(math.floor((t1 - t0) / dt + 1e-9)) + 1
+    if n <= n_per:
+        raise MeasureError(f"envelope window {t0:.4g}-{t1:.4g} s is shorter than one period")
+    xs, ys = _slice(t, v, t0, t0 + (n - 1) * dt, "envelope")
+    samples = []
+    j = 0
+    for i in range(n):
+        ti = t0 + i * dt
+        while j < len(xs) - 2 and xs[j + 1] < ti:
+            j += 1
+        samples.append(ys[j] + (ti - xs[j]) / (xs[j + 1] - xs[j]) * (ys[j + 1] - ys[j]))
+    phasor = [cmath.exp(-2j * math.pi * k / n_per) for k in range(n_per)]
+    acc = sum(samples[k] * phasor[k] for k in range(n_per))
+    times, amps = [t0 + (n_per - 1) * dt], [2.0 * abs(acc) / n_per]
+    for i in range(n_per, n):
+        # the window moves one sample on; the phase factor repeats every period
+        acc += (samples[i] - samples[i - n_per]) * phasor[i % n_per]
+        times.append(t0 + i * dt)
+        amps.append(2.0 * abs(acc) / n_per)
+    return times, amps
+
+
+def settle_time(times, values, target, tol, t_edge, min_record):
+    """Time from t_edge after which values stay within tol of target.
+
+    The record must run at least min_record past the edge and end within tol; the crossing out
+    of the band is interpolated. 0 when every value from the edge on is within tol."""
+    _check_sorted(times, "settle")
+    if times[-1] < t_edge + min_record * (1 - 1e-9):
+        raise MeasureError(f"record ends {times[-1] - t_edge:.4g} s after the edge, "
+                           f"less than {min_record:.4g} s")
+    after = [(x, y - target) for x, y in zip(times, values) if x >= t_edge]
+    if abs(after[-1][1]) > tol:
+        raise MeasureError(f"not within {tol} of {target:.4g} by the end of the record "
+                           f"({after[-1][1]:+.4g} at {after[-1][0]:.4g} s)")
+    last_out = None
+    for i, (_, e) in enumerate(after):
+        if abs(e) > tol:
+            last_out = i
+    if last_out is None:
+        return 0.0
+    (xa, ea), (xb, eb) = after[last_out], after[last_out + 1]
+    a, b = abs(ea) - tol, abs(eb) - tol
+    return xa + (xb - xa) * a / (a - b) - t_edge
+
+
 # ----------------------------------------------------------------------------- bench entries
 def _dir():
     return os.environ.get("SIGNOFF_DIR", ".")
@@ -222,6 +391,31 @@ def bench_sp(d):
         g = [db20(r[col]) for r in rows]
         for tag, f0 in (("3g1", 3.1e9), ("6g", 6e9), ("10g6", 10.6e9)):
             out[f"{name}_gain_{tag}_db"] = interp(f, g, f0, name)
+    return out
+
+
+SP_COLUMNS = ["real(s_1_1)", "imag(s_1_1)", "real(s_2_1)", "imag(s_2_1)",
+              "real(s_1_2)", "imag(s_1_2)", "real(s_2_2)", "imag(s_2_2)"]
+
+
+def _sp_file(path):
+    cols = read_columns(path, SP_COLUMNS)
+    s = [[complex(a, b) for a, b in zip(cols[f"real({n})"], cols[f"imag({n})"])]
+         for n in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")]
+    return cols["frequency"], s
+
+
+def bench_modes_sp(d):
+    """sp_hg.txt and sp_lg.txt: the same sweep with GS = 0 and GS = 1."""
+    f_hg, s_hg = _sp_file(os.path.join(d, "sp_hg.txt"))
+    f_lg, s_lg = _sp_file(os.path.join(d, "sp_lg.txt"))
+    if f_hg != f_lg:
+        raise MeasureError("the high- and low-gain sweeps differ in frequency")
+    hg, lg = sp_figures(f_hg, *s_hg), sp_figures(f_lg, *s_lg)
+    out = gain_step(f_hg, [db20(abs(x)) for x in s_hg[1]], [db20(abs(x)) for x in s_lg[1]])
+    out.update({"hg_s21_6g_db": hg["s21_6g_db"], "lg_s21_6g_db": lg["s21_6g_db"]})
+    for name in ("s21_min_db", "s11_max_db", "s22_max_db", "k_min", "delta_max"):
+        out["lg_" + name] = lg[name]
     return out
 
 
@@ -280,7 +474,151 @@ def bench_function(d):
     return {"gain_db": transducer_gain_db(amp, dbm_to_emf(pin)), "vout_pk_mv": amp * 1e3}
 
 
-BENCHES = {"function": bench_function, "sp": bench_sp, "noise": bench_noise, "psr": bench_psr, "p1db": bench_p1db}
+PD_COLUMNS = ["isup", "ien", "v(ibias)", "v(vdd)", "cmd"]
+PD_ON = 100e-9
+PD_READ = (5e-6, 6e-6)
+
+
+def _pd_entry(cols):
+    """Time at which the bench's EN command falls, after it has risen with the supply."""
+    t, cmd = cols["time"], cols["cmd"]
+    half = max(cmd) / 2
+    if not half > 0:
+        raise MeasureError("the EN command never rises")
+    return crossing(t, cmd, half, False, crossing(t, cmd, half, True))
+
+
+def bench_pd(d):
+    """pd_gs0.txt, pd_gs1.txt, pd_open.txt: power-down with GS = 0, GS = 1, and EN opened."""
+    current, room, vib_pd = {}, {}, {}
+    for run in ("gs0", "gs1", "open"):
+        cols = read_columns(os.path.join(d, f"pd_{run}.txt"), PD_COLUMNS)
+        t = cols["time"]
+        t_off = _pd_entry(cols)
+        t0, t1 = t_off + PD_READ[0], t_off + PD_READ[1]
+        current[run] = pd_current_ua(window_mean(t, cols["isup"], t0, t1, "supply"))
+        vib_pd[run] = window_mean(t, cols["v(ibias)"], t0, t1, "IBIAS")
+        room[run] = window_mean(t, [a - b for a, b in zip(cols["v(vdd)"], cols["v(ibias)"])],
+                                t0, t1, "IBIAS room")
+        if run == "gs0":
+            pulldown = window_mean(t, cols["ien"], t_off - PD_ON, t_off, "EN") * 1e6
+            vib_on = window_mean(t, cols["v(ibias)"], t_off - PD_ON, t_off, "IBIAS")
+    return {
+        "pd_current_ua": max(current["gs0"], current["gs1"]),
+        "pd_current_gs0_ua": current["gs0"], "pd_current_gs1_ua": current["gs1"],
+        "pd_current_open_ua": current["open"],
+        "en_pulldown_ua": pulldown,
+        "v_ibias_on_v": vib_on, "v_ibias_pd_v": max(vib_pd.values()),
+        "ibias_room_pd_v": min(room.values()),
+    }
+
+
+def bench_pd_nodes(d):
+    """pd_nodes_0.txt (GS = 0), _1 (GS = 1), _2 (EN opened): the EN command, then each net's
+    distance from its rail, one column a net."""
+    worst_mv = {}
+    nets = None
+    for run in (0, 1, 2):
+        cols = read_columns(os.path.join(d, f"pd_nodes_{run}.txt"))
+        names = [h for h in cols if h not in ("time", "cmd")]
+        if "cmd" not in cols or not names:
+            raise MeasureError(f"pd_nodes_{run}.txt: needs the column cmd and at least one net")
+        if nets is not None and names != nets:
+            raise MeasureError(f"pd_nodes_{run}.txt: nets {names}, the first run had {nets}")
+        nets = names
+        t_off = _pd_entry(cols)
+        for net in nets:
+            mv = 1e3 * window_abs_max(cols["time"], cols[net], t_off + PD_READ[0],
+                                      t_off + PD_READ[1], net)
+            worst_mv[net] = max(mv, worst_mv.get(net, mv))
+    out = {f"{net}_mv": mv for net, mv in worst_mv.items()}
+    name, out["pd_nodes_mv"] = worst(list(worst_mv.items()), "max")
+    return out
+
+
+def _ac_gain_db(path, f0=6e9):
+    cols = read_columns(path, ["s21_mag"])
+    return interp(cols["frequency"], [db20(x) for x in cols["s21_mag"]], f0, path)
+
+
+def _stage_currents(cols, t0, t1, low_gain):
+    """M1, M2 and the follower: M1 from L_D1 in high gain, and in low gain from R_F1's current
+    less M2's, since a gain-step leg may carry DC past L_D1."""
+    t = cols["time"]
+    i_m2 = window_mean(t, cols["ild2"], t0, t1, "L_D2")
+    if low_gain:
+        i_m1 = window_mean(t, cols["irf1"], t0, t1, "R_F1") - i_m2
+    else:
+        i_m1 = window_mean(t, cols["ild1"], t0, t1, "L_D1")
+    return {"m1": i_m1, "m2": i_m2, "m3": window_mean(t, cols["irf2"], t0, t1, "R_F2")}
+
+
+SETTLED_READ = 0.5e-6
+WAKE_READ = (0.9e-6, 1.0e-6)
+TONE_SKIP = 1e-9
+TONE_PERIODS = 12
+
+
+def _settled(d, gs):
+    """Currents and supply power over the last SETTLED_READ of the long power-up in one mode."""
+    cols = read_columns(os.path.join(d, f"settled_{gs}.txt"),
+                        ["isup", "v(vdd)", "ild1", "ild2", "irf1", "irf2"])
+    t = cols["time"]
+    t1 = t[-1]
+    if t1 < 4 * SETTLED_READ:
+        raise MeasureError(f"settled_{gs}.txt: the run is too short to be read late")
+    currents = _stage_currents(cols, t1 - SETTLED_READ, t1, gs == 1)
+    power = window_mean(t, [i * v for i, v in zip(cols["isup"], cols["v(vdd)"])],
+                        t1 - SETTLED_READ, t1, "power")
+    return currents, power
+
+
+def _tone_start(t, src, after):
+    for x, y in zip(t, src):
+        if x > after and y != 0:
+            return x
+    raise MeasureError(f"no tone after {after:.4g} s")
+
+
+def bench_wake(d):
+    """ac_0/1.txt: S21 at 6 GHz of each mode; settled_0/1.txt: long power-up in each mode;
+    wake_1.txt: awake into low gain from GS = 0, wake_0.txt: into high gain from GS = 1."""
+    out = {}
+    parts = {}
+    tone_err = {}
+    for gs, mode in ((1, "lg"), (0, "hg")):
+        ac_db = _ac_gain_db(os.path.join(d, f"ac_{gs}.txt"))
+        ref, power = _settled(d, gs)
+        cols = read_columns(os.path.join(d, f"wake_{gs}.txt"),
+                            ["v(en)", "v(gs)", "v(src)", "v(p2)", "ild1", "ild2", "irf1", "irf2"])
+        t, en = cols["time"], cols["v(en)"]
+        half = max(en) / 2
+        t_off = crossing(t, en, half, False, crossing(t, en, half, True))
+        t_on = crossing(t, en, half, True, t_off)
+        if (cols["v(gs)"][-1] > half) != (gs == 1):
+            raise MeasureError(f"wake_{gs}.txt: GS ends in the wrong mode")
+        now = _stage_currents(cols, t_on + WAKE_READ[0], t_on + WAKE_READ[1], gs == 1)
+        for stage in now:
+            parts[f"wake_{mode}_{stage}_pct"] = deviation_pct(now[stage], ref[stage])
+            out[f"{mode}_i_{stage}_ma"] = ref[stage] * 1e3
+        t_tone = _tone_start(t, cols["v(src)"], t_on)
+        if t_tone < t_on + WAKE_READ[1]:
+            raise MeasureError(f"wake_{gs}.txt: the tone starts before the currents are read")
+        emf = tone_amplitude(t, cols["v(src)"], 6e9, t_tone + TONE_SKIP, TONE_PERIODS)
+        vout = tone_amplitude(t, cols["v(p2)"], 6e9, t_tone + TONE_SKIP, TONE_PERIODS)
+        tone_err[mode] = transducer_gain_db(vout, emf) - ac_db
+        out[f"wake_tone_{mode}_err_db"] = tone_err[mode]
+        if gs == 1:
+            out["lg_power_mw"] = power * 1e3
+    out["wake_dev_pct"] = abs(largest_abs(parts)[1])
+    out["wake_tone_err_db"] = abs(largest_abs(tone_err)[1])
+    out.update(parts)
+    return out
+
+
+BENCHES = {"function": bench_function, "sp": bench_sp, "noise": bench_noise, "psr": bench_psr,
+           "p1db": bench_p1db, "modes_sp": bench_modes_sp, "pd": bench_pd,
+           "pd_nodes": bench_pd_nodes, "wake": bench_wake}
 
 
 def main(argv):
