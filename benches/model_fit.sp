@@ -31,7 +31,7 @@ setplot const
 * compression sweep at 6 GHz
 save v(p2)
 shell rm -f p1db.txt
-foreach pin -44 -24 -22 -21 -20 -19 -18 -17 -16 -15 -12 -8
+foreach pin -44 -24 -22 -21 -20 -19 -18 -17 -16 -15 -12 -8 -4 0 5
   setplot const
   let a = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
   alter @vs[sin] = [ 0 $&a 6e9 ]

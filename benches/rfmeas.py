@@ -616,9 +616,86 @@ def bench_wake(d):
     return out
 
 
+SETTLE_TOL_DB = 0.5
+SETTLE_RECORD = 55e-9
+TONE_LEAD = 2e-9
+
+
+def _burst(t, win, t_edge):
+    """Start and end of the tone burst (the window mark's crossings) around an edge."""
+    starts = []
+    t_start = crossing(t, win, 0.5, True)
+    while t_start < t_edge:
+        starts.append(t_start)
+        try:
+            t_start = crossing(t, win, 0.5, True, t_start + 1e-12)
+        except MeasureError:
+            break
+    if not starts:
+        raise MeasureError(f"no tone burst before the edge at {t_edge:.4g} s")
+    t_end = crossing(t, win, 0.5, False, starts[-1])
+    if t_end < t_edge or t_edge - starts[-1] < TONE_LEAD:
+        raise MeasureError(f"the edge at {t_edge:.4g} s is not {TONE_LEAD:.3g} s into its burst")
+    return starts[-1], t_end
+
+
+def bench_gs_settle(d):
+    """ac_0/1.txt: S21 at 6 GHz of each mode; gs_settle.txt: GS up to low gain and back down,
+    each edge inside a burst of the tone."""
+    ac = {gs: _ac_gain_db(os.path.join(d, f"ac_{gs}.txt")) for gs in (0, 1)}
+    cols = read_columns(os.path.join(d, "gs_settle.txt"), ["v(gs)", "v(win)", "v(src)", "v(p2)"])
+    t, gs = cols["time"], cols["v(gs)"]
+    half = max(gs) / 2
+    t_lg = crossing(t, gs, half, True)
+    t_hg = crossing(t, gs, half, False, t_lg)
+    out = {}
+    for mode, t_edge, new, old in (("lg", t_lg, 1, 0), ("hg", t_hg, 0, 1)):
+        t_a, t_b = _burst(t, cols["v(win)"], t_edge)
+        emf = tone_amplitude(t, cols["v(src)"], 6e9, t_a, TONE_PERIODS)
+        times, amps = envelope(t, cols["v(p2)"], 6e9, t_a, t_b)
+        gain = [transducer_gain_db(a, emf) for a in amps]
+        out[f"settle_to_{mode}_ns"] = 1e9 * settle_time(times, gain, ac[new], SETTLE_TOL_DB,
+                                                         t_edge, SETTLE_RECORD)
+        out[f"before_to_{mode}_err_db"] = window_mean(times, gain, t_edge - 1e-9, t_edge) - ac[old]
+    out["gs_settle_ns"] = max(out["settle_to_lg_ns"], out["settle_to_hg_ns"])
+    out["hg_gain_6g_db"], out["lg_gain_6g_db"] = ac[0], ac[1]
+    return out
+
+
+STARTUP_READ = (4.5e-6, 5e-6)
+
+
+def bench_startup(d):
+    """startup_slow.txt: the slow start in high gain; startup_fast.txt: a fast power-up with EN
+    on, read over its last SETTLED_READ."""
+    names = ["v(en)", "ild1", "ild2", "irf2"]
+    slow = read_columns(os.path.join(d, "startup_slow.txt"), names)
+    fast = read_columns(os.path.join(d, "startup_fast.txt"), names)
+    t = slow["time"]
+    t_en = crossing(t, slow["v(en)"], max(slow["v(en)"]) / 2, True)
+    t0, t1 = t_en + STARTUP_READ[0], t_en + STARTUP_READ[1]
+    now = {"m1": window_mean(t, slow["ild1"], t0, t1, "L_D1"),
+           "m2": window_mean(t, slow["ild2"], t0, t1, "L_D2"),
+           "m3": window_mean(t, slow["irf2"], t0, t1, "R_F2")}
+    tf = fast["time"]
+    if tf[-1] < 4 * SETTLED_READ:
+        raise MeasureError("startup_fast.txt: the run is too short to be read late")
+    t0, t1 = tf[-1] - SETTLED_READ, tf[-1]
+    ref = {"m1": window_mean(tf, fast["ild1"], t0, t1, "L_D1"),
+           "m2": window_mean(tf, fast["ild2"], t0, t1, "L_D2"),
+           "m3": window_mean(tf, fast["irf2"], t0, t1, "R_F2")}
+    parts = {f"startup_{k}_pct": deviation_pct(now[k], ref[k]) for k in now}
+    out = {"startup_dev_pct": abs(largest_abs(parts)[1])}
+    out.update(parts)
+    out.update({f"i_{k}_ma": now[k] * 1e3 for k in now})
+    out.update({f"fast_i_{k}_ma": ref[k] * 1e3 for k in ref})
+    return out
+
+
 BENCHES = {"function": bench_function, "sp": bench_sp, "noise": bench_noise, "psr": bench_psr,
            "p1db": bench_p1db, "modes_sp": bench_modes_sp, "pd": bench_pd,
-           "pd_nodes": bench_pd_nodes, "wake": bench_wake}
+           "pd_nodes": bench_pd_nodes, "wake": bench_wake, "gs_settle": bench_gs_settle,
+           "startup": bench_startup}
 
 
 def main(argv):
