@@ -475,7 +475,7 @@ def bench_function(d):
 
 
 PD_COLUMNS = ["isup", "ien", "v(ibias)", "v(vdd)", "cmd"]
-PD_ON = 100e-9
+PD_ON = (100e-9, 1e-9)
 PD_READ = (5e-6, 6e-6)
 
 
@@ -501,8 +501,9 @@ def bench_pd(d):
         room[run] = window_mean(t, [a - b for a, b in zip(cols["v(vdd)"], cols["v(ibias)"])],
                                 t0, t1, "IBIAS room")
         if run == "gs0":
-            pulldown = window_mean(t, cols["ien"], t_off - PD_ON, t_off, "EN") * 1e6
-            vib_on = window_mean(t, cols["v(ibias)"], t_off - PD_ON, t_off, "IBIAS")
+            t0, t1 = t_off - PD_ON[0], t_off - PD_ON[1]
+            pulldown = window_mean(t, cols["ien"], t0, t1, "EN") * 1e6
+            vib_on = window_mean(t, cols["v(ibias)"], t0, t1, "IBIAS")
     return {
         "pd_current_ua": max(current["gs0"], current["gs1"]),
         "pd_current_gs0_ua": current["gs0"], "pd_current_gs1_ua": current["gs1"],
@@ -619,6 +620,7 @@ def bench_wake(d):
 SETTLE_TOL_DB = 0.5
 SETTLE_RECORD = 55e-9
 TONE_LEAD = 2e-9
+BURST_END = 10e-12
 
 
 def _burst(t, win, t_edge):
@@ -651,8 +653,9 @@ def bench_gs_settle(d):
     out = {}
     for mode, t_edge, new, old in (("lg", t_lg, 1, 0), ("hg", t_hg, 0, 1)):
         t_a, t_b = _burst(t, cols["v(win)"], t_edge)
-        emf = tone_amplitude(t, cols["v(src)"], 6e9, t_a, TONE_PERIODS)
-        times, amps = envelope(t, cols["v(p2)"], 6e9, t_a, t_b)
+        # the burst's first ns holds the tone's own start
+        emf = tone_amplitude(t, cols["v(src)"], 6e9, t_a + TONE_SKIP, TONE_PERIODS)
+        times, amps = envelope(t, cols["v(p2)"], 6e9, t_a + TONE_SKIP, t_b - BURST_END)
         gain = [transducer_gain_db(a, emf) for a in amps]
         out[f"settle_to_{mode}_ns"] = 1e9 * settle_time(times, gain, ac[new], SETTLE_TOL_DB,
                                                          t_edge, SETTLE_RECORD)
