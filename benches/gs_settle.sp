@@ -6,6 +6,8 @@
 .param t_hg = 1.5u
 .param lead = 3n
 .param span = 60n
+* the span holds whole periods of the tone and of the tick, so each burst ends on a zero
+.param f_tick = 35e9
 .param gs_dc = 0
 * supply edge, bias rising with it; dc values for the ac runs
 vdd vdd 0 dc {vdd} pwl(0 0 5n 0 25n {vdd})
@@ -21,12 +23,14 @@ vs3 s2 s3 sin(0 20m 6e9 {t_hg-lead})
 vs4 s3 0 sin(0 -20m 6e9 {t_hg-lead+span})
 
 * time-step marks
-* A 70 GHz sine across 1 pF, tied to nothing else, holds the time step near 2 ps through its
-* truncation error during each burst; the window's breakpoints keep a long step from jumping it.
-vtick1 tick t1 sin(0 1 70e9 {t_lg-lead})
-vtick2 t1 t2 sin(0 -1 70e9 {t_lg-lead+span})
-vtick3 t2 t3 sin(0 1 70e9 {t_hg-lead})
-vtick4 t3 0 sin(0 -1 70e9 {t_hg-lead+span})
+* A 35 GHz sine across 1 pF, tied to nothing else, holds the time step near 4 ps (44 points a
+* period of the tone) through its truncation error during each burst; the window's breakpoints
+* keep a long step from jumping it. At 70 GHz (2 ps) a stand-in 8 dB step settled within 0.1 ns
+* of the times found here, at twice the run time.
+vtick1 tick t1 sin(0 1 {f_tick} {t_lg-lead})
+vtick2 t1 t2 sin(0 -1 {f_tick} {t_lg-lead+span})
+vtick3 t2 t3 sin(0 1 {f_tick} {t_hg-lead})
+vtick4 t3 0 sin(0 -1 {f_tick} {t_hg-lead+span})
 ctick tick 0 1p
 vwin win 0 pwl(0 0 {t_lg-lead} 0 {t_lg-lead+1p} 1 {t_lg-lead+span} 1 {t_lg-lead+span+1p} 0
 + {t_hg-lead} 0 {t_hg-lead+1p} 1 {t_hg-lead+span} 1 {t_hg-lead+span+1p} 0)
