@@ -533,7 +533,7 @@ def bench_pd_nodes(d):
                                       t_off + PD_READ[1], net)
             worst_mv[net] = max(mv, worst_mv.get(net, mv))
     out = {f"{net}_mv": mv for net, mv in worst_mv.items()}
-    name, out["pd_nodes_mv"] = worst(list(worst_mv.items()), "max")
+    out["pd_nodes_mv"] = worst(list(worst_mv.items()), "max")[1]
     return out
 
 
