@@ -2,7 +2,8 @@
 .subckt lna_core RFIN RFOUT VDD VSS IBIAS GS EN IN_A SRC1 LS_B D1T D1 D2T D2
 xvddf VDD VDDF VDDB VSS lna_vddf
 xbias IBIAS EN VG1 VB2 VB4 NPG VDD VSS lna_bias
-xcg RFIN IN_A SRC1 LS_B D1T D1 VG1 VDDF VSS lna_cg
+xcg RFIN IN_A SRC1 LS_B D1T D1 VG1 VGH VGL VDDL VSS lna_cg
+xstep GS EN NPG VGH VGL VDDL VDDF VDD VSS lna_step
 xcs D1 D2T D2 VB2 VDDF VSS lna_cs
 xsf D2 RFOUT VB4 VDDB VSS lna_sf
 .ends lna_core
