@@ -3,7 +3,7 @@
 import sys
 
 BLOCKS = ["ip/lna_vddf.sp", "ip/lna_bias.sp", "ip/lna_cg.sp", "ip/lna_cs.sp", "ip/lna_sf.sp",
-          "ip/lna_core.sp"]
+          "ip/lna_step.sp", "ip/lna_core.sp"]
 
 
 def strip_loads(lines, source):
