@@ -61,8 +61,8 @@ XSW VDDL SWG VDDF VDDF sg13_lv_pmos w=800u l=0.13u ng=160
 * XSW closes only as VGH rises, so VDDL returns with M1's current.
 XSWN SWG VGH VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XSWP SWG HGON VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-* R_X: 134 ohm
-XRX VDDF VDDL VSS rppd w=4.4u l=2u b=0
+* R_X: 131 ohm
+XRX VDDF VDDL VSS rppd w=4.5u l=2u b=0
 * VDDL bypass, 5.05 pF with R_T 16.5 ohm
 * R_T leaves some of the dump's signal on VDDL, which lowers the step at 3.1 GHz, where the low-gain noise figure binds.
 XCT VDDL VTB cap_cmim w=58u l=58u
