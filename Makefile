@@ -23,7 +23,7 @@ export KLAYOUT_PATH
 GDS := build/gds/lna_core.gds
 LVS_NETLIST := build/lvs/lna_core.sp
 EXTRACTED := build/extracted/lna_core_cpara.spice
-BLOCKS := ip/lna_core.sp ip/lna_cg.sp ip/lna_cs.sp ip/lna_sf.sp ip/lna_bias.sp ip/lna_vddf.sp
+BLOCKS := ip/lna_core.sp ip/lna_cg.sp ip/lna_cs.sp ip/lna_sf.sp ip/lna_bias.sp ip/lna_vddf.sp ip/lna_step.sp
 
 .PHONY: test unit core signoff sim bench results gds png crossings datasheet model-params sweeps clean
 

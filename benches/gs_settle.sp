@@ -41,6 +41,8 @@ rl p2 0 50
 cpadi p1 0 60f
 cpado p2 0 60f
 xdut p1 p2 vdd 0 ibias gs en lna
+* gear integration: the trapezoidal rule stalls on the gain step's line clamps at a GS edge
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale

@@ -20,6 +20,8 @@ vsw swctl 0 pwl(0 1 {t_off} 1 {t_off+100p} {1-en_open})
 sen ensrc en swctl 0 en_switch
 .model en_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 xdut p1 p2 vdd 0 ibias gs en lna
+* gear integration: the trapezoidal rule stalls on the gain step's line clamps at a GS edge
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale

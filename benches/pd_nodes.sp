@@ -20,6 +20,8 @@ vsw swctl 0 pwl(0 1 {t_off} 1 {t_off+100p} {1-en_open})
 sen ensrc en swctl 0 en_switch
 .model en_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 xdut p1 p2 vdd 0 ibias gs en lna
+* gear integration: the trapezoidal rule stalls on the gain step's line clamps at a GS edge
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale
@@ -28,7 +30,8 @@ set wr_vecnames
 * nets inside the blocks: the schematic only, as an extracted netlist renames them
 save v(vdd) v(ensrc) v(swctl) v(xdut.xcore.npg) v(xdut.xcore.vg1) v(xdut.xcore.vb2)
 + v(xdut.xcore.vb4) v(xdut.xcore.xbias.ng1i) v(xdut.xcore.xbias.nb2i) v(xdut.xcore.xbias.nb4i)
-+ v(xdut.xcore.xcs.g2) v(xdut.xcore.xsf.g3) v(xdut.xcore.vddb)
++ v(xdut.xcore.xcs.g2) v(xdut.xcore.xsf.g3) v(xdut.xcore.vddb) v(xdut.xcore.vgh) v(xdut.xcore.vgl)
++ v(xdut.xcore.xstep.nbi) v(xdut.xcore.xstep.swg)
 
 * GS = 0, GS = 1, then EN opened
 foreach run 0 1 2
@@ -53,9 +56,12 @@ foreach run 0 1 2
   let nb4i = v(xdut.xcore.xbias.nb4i)
   let g2 = v(xdut.xcore.xcs.g2)
   let g3 = v(xdut.xcore.vddb) - v(xdut.xcore.xsf.g3)
-  * the gain step's gate lines go here, and into the list below
+  let vgh = v(xdut.xcore.vgh)
+  let vgl = v(xdut.xcore.vgl)
+  let nbi = v(xdut.xcore.xstep.nbi)
+  let swg = v(vdd) - v(xdut.xcore.xstep.swg)
 
-  wrdata pd_nodes_{$run}.txt cmd npg vg1 vb2 vb4 ng1i nb2i nb4i g2 g3
+  wrdata pd_nodes_{$run}.txt cmd npg vg1 vb2 vb4 ng1i nb2i nb4i g2 g3 vgh vgl nbi swg
   destroy all
 end
 .endc
