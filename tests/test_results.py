@@ -69,12 +69,14 @@ class Figures(unittest.TestCase):
             fh.write(HEADER + "s21_ripple,tt,4.63,dB,configured\nk,tt,50.7,,configured\n")
         for n, corner in enumerate(results.CORNERS):
             self.log(corner, f"s21_ripple_db = {4.63 + n:g}\ns22_max_db = {-5.9 - n:g}\n")
+            self.log(corner, f"lg_power_mw = {18.1 - n:g}\n", "wake")
+            self.log(corner, f"en_pulldown_ua = {2.3 + n:g}\n", "pd")
 
     def tearDown(self):
         shutil.rmtree(self.d)
 
-    def log(self, corner, text):
-        folder = os.path.join(self.d, "sp", corner)
+    def log(self, corner, text, bench="sp"):
+        folder = os.path.join(self.d, bench, corner)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, "post.log"), "w") as fh:
             fh.write(text)
@@ -83,6 +85,8 @@ class Figures(unittest.TestCase):
         got = results.bench_figures(self.values, results.read(self.values)[0])
         self.assertEqual(got[("s21_ripple", "ff_cold_low")], 8.63)
         self.assertEqual(got[("s22", "ss_hot")], -6.9)
+        self.assertEqual(got[("lg_power", "ff_cold")], 15.1)
+        self.assertEqual(got[("en_pulldown", "tt")], 2.3)
         lines = results.table([("extracted", (got, set(), ["k", "s21_ripple"]))])
         self.assertIn("| S21 ripple 3.1-10.6 GHz (own row at tt) | <= 2 (tt), aim <= 3 dB | extracted | "
                       "4.63 | 5.63 | 6.63 | 7.63 | 8.63 |", lines)
