@@ -17,6 +17,7 @@ SUBSET_OUT = "build/crossings/crossings.md"
 LOCKED = {"tt", "ss_hot", "ff_hot", "ff_cold", "ff_cold_low"}
 RF_BENCHES = ["sp", "noise", "psr", "p1db", "function"]
 SCHEMATIC_BENCHES = ["headroom"]
+MODE_BENCHES = ["modes_sp", "noise_lg", "p1db_lg", "pd", "wake", "gs_settle"]
 AXES = {"process": ["ss", "tt", "ff"], "vdd": [1.14, 1.26], "temp": [-40, 85],
         "res": ["bcs", "wcs"], "cap": ["bcs", "wcs"]}
 GRID = math.prod(len(values) for values in AXES.values())
@@ -44,6 +45,17 @@ SCHEMATIC_COLUMNS = [
     Column("headroom", "feed_margin_mv", "XMPR (mV)", 0, "limit", "low"),
     Column("headroom", "i_m1_ma", "M1 current (mA)", 2, "limit", None),
     Column("headroom", "rd1_drop_mv", "R_D1 drop (mV)", 0, "shown", "high"),
+]
+MODE_COLUMNS = [
+    Column("modes_sp", "step_6g_db", "step at 6 GHz (dB)", 2, "limit", "low"),
+    Column("modes_sp", "step_flat_db", "step flatness (dB)", 2, "limit", "high"),
+    Column("modes_sp", "lg_s11_max_db", "low-gain S11 max (dB)", 1, "limit", "high"),
+    Column("noise_lg", "nf_max_db", "low-gain NF max (dB)", 2, "limit", "high"),
+    Column("p1db_lg", "ip1db_dbm", "low-gain IP1dB (dBm)", 2, "limit", "low"),
+    Column("pd", "pd_current_ua", "power-down current (uA)", 3, "limit", "high"),
+    Column("wake", "wake_dev_pct", "wake currents (%)", 3, "limit", "high"),
+    Column("wake", "lg_power_mw", "low-gain power (mW)", 2, "shown", "high"),
+    Column("gs_settle", "gs_settle_ns", "GS settle (ns)", 1, "limit", "high"),
 ]
 AIMS = {"sp.s21_ripple_db": (None, 3.0), "sp.s22_max_db": (None, -8.0)}
 # The specification asks for K above 1 and abs(delta) below 1, so equality misses
@@ -107,14 +119,39 @@ def row_limits(specs, source):
     return out
 
 
+def mode_limits(specs, source):
+    """{BENCH.NAME: (min, max)} of the mode benches' rows. A row held at every corner wins over
+    one held at a few (pd_current's 50 uA over pd_current_tt's 10 uA), and a row held at a few
+    corners stands where there is no other (gs_settle): the crossings judge every one."""
+    out, everywhere = {}, set()
+    for spec in specs:
+        figure = spec.get("figure", "")
+        if figure.split(".")[0] not in MODE_BENCHES or "samples" in spec or spec.get("stretch"):
+            continue
+        bounds = (spec.get("min"), spec.get("max"))
+        if bounds == (None, None):
+            raise CrossingError(f"{source}: row {spec.get('name')} has no limit")
+        if "corners" not in spec:
+            if figure in everywhere and out[figure] != bounds:
+                raise CrossingError(f"{source}: two limits for {figure}")
+            out[figure] = bounds
+            everywhere.add(figure)
+        elif figure not in everywhere:
+            out[figure] = bounds
+    return out
+
+
 def limits(config, schematic):
     """The limits of the locked rows that the configuration includes, and of the schematic
-    configuration's own rows, checked against the columns."""
+    configuration's own rows and mode rows, checked against the columns."""
     locked = row_limits(read_toml(config["include"])["spec"], config["include"])
     found = dict(locked)
-    for figure, bounds in row_limits(schematic.get("spec", []), SCHEMATIC_CONFIG).items():
+    own = [spec for spec in schematic.get("spec", [])
+           if spec.get("figure", "").split(".")[0] not in MODE_BENCHES]
+    for figure, bounds in row_limits(own, SCHEMATIC_CONFIG).items():
         if found.setdefault(figure, bounds) != bounds:
             raise CrossingError(f"{SCHEMATIC_CONFIG}: {figure} disagrees with the lock")
+    found |= mode_limits(schematic.get("spec", []), SCHEMATIC_CONFIG)
     check_columns(locked, found)
     return found
 
@@ -122,13 +159,13 @@ def limits(config, schematic):
 def check_columns(locked, found):
     """Stop where a judged column has no row, or a locked row of a bench that runs here has no
     column."""
-    columns = {key(c): c for c in RF_COLUMNS + SCHEMATIC_COLUMNS}
+    columns = {key(c): c for c in RF_COLUMNS + SCHEMATIC_COLUMNS + MODE_COLUMNS}
     for name, column in columns.items():
         if column.judged == "limit" and name not in found:
             raise CrossingError(f"column {name} has no row that holds at every corner")
         if column.judged == "aim" and name not in AIMS:
             raise CrossingError(f"column {name} has no aim")
-    benches = set(RF_BENCHES + SCHEMATIC_BENCHES)
+    benches = set(RF_BENCHES + SCHEMATIC_BENCHES + MODE_BENCHES)
     for name in locked:
         if name.split(".")[0] in benches and name not in columns:
             raise CrossingError(f"locked row figure {name} has no column")
@@ -242,7 +279,9 @@ def table(figures, corners, commit, found):
     aim_words = " and ".join(words(c, AIMS[key(c)]) for c in RF_COLUMNS if c.judged == "aim")
     rf, rf_counts = grid(RF_COLUMNS, figures, corners, found)
     schematic, schematic_counts = grid(SCHEMATIC_COLUMNS, figures, corners, found)
-    misses = rf_counts["miss"] + schematic_counts["miss"]
+    modes, mode_counts = grid(MODE_COLUMNS, figures, corners, found)
+    mode_words = ", ".join(words(c, found[key(c)]) for c in MODE_COLUMNS if c.judged == "limit")
+    misses = rf_counts["miss"] + schematic_counts["miss"] + mode_counts["miss"]
     text = [
         "# Crossings of the LNA",
         "",
@@ -271,12 +310,22 @@ def table(figures, corners, commit, found):
         "",
         *schematic,
         "",
+        "## Modes, extracted core",
+        "",
+        "The mode columns come from the same extracted core through the benches "
+        f"{', '.join(MODE_BENCHES)}: the gain step and low gain, power-down entered from settled "
+        "high gain, wake into either mode, and the envelope of a 6 GHz tone after a GS edge. A "
+        f"figure in bold misses its row ({mode_words}); each row is judged here at every "
+        "crossing, also where the sign-off configuration holds it at a few corners.",
+        "",
+        *modes,
+        "",
         "## Worst crossings",
         "",
         "| figure | limit | worst | crossing |",
         "|---|---|---|---|",
     ]
-    for column in RF_COLUMNS + SCHEMATIC_COLUMNS:
+    for column in RF_COLUMNS + SCHEMATIC_COLUMNS + MODE_COLUMNS:
         if column.worse is None:
             continue
         value, corner = worst(figures, corners, column)
@@ -342,7 +391,10 @@ def main(argv):
                                        "build/crossings/headroom", True)
         figures.update(more)
         problems += more_problems
-        lost = missing(figures, corners, RF_COLUMNS + SCHEMATIC_COLUMNS)
+        more, more_problems = simulate(MODE_BENCHES, corners, args.jobs, "build/crossings/modes", False)
+        figures.update(more)
+        problems += more_problems
+        lost = missing(figures, corners, RF_COLUMNS + SCHEMATIC_COLUMNS + MODE_COLUMNS)
         if problems or lost:
             for line in problems + [f"no figure at {item}" for item in lost]:
                 print(f"crossings: {line}", file=sys.stderr)

@@ -106,11 +106,39 @@ class Grid(unittest.TestCase):
             run.crossings({"corner": corners})
 
 
+MODE_ROWS = [
+    {"name": "step_6g", "figure": "modes_sp.step_6g_db", "min": 10, "max": 14},
+    {"name": "step_flat", "figure": "modes_sp.step_flat_db", "max": 1.5},
+    {"name": "s11_lg", "figure": "modes_sp.lg_s11_max_db", "max": -7},
+    {"name": "nf_lg", "figure": "noise_lg.nf_max_db", "max": 15},
+    {"name": "p1db_lg", "figure": "p1db_lg.ip1db_dbm", "min": -10},
+    {"name": "pd_current_tt", "figure": "pd.pd_current_ua", "max": 10, "corners": ["tt"]},
+    {"name": "pd_current", "figure": "pd.pd_current_ua", "max": 50},
+    {"name": "wake_dev", "figure": "wake.wake_dev_pct", "max": 2},
+    {"name": "gs_settle", "figure": "gs_settle.gs_settle_ns", "max": 50, "corners": ["tt"]},
+]
+
+
 class Limits(unittest.TestCase):
     config = {"include": os.path.join(CASES, "crossings_limits.toml")}
 
+    def test_mode_rows(self):
+        for rows in (MODE_ROWS, MODE_ROWS[::-1]):
+            found = run.limits(self.config, {"spec": rows})
+            self.assertEqual(found["pd.pd_current_ua"], (None, 50))
+            self.assertEqual(found["gs_settle.gs_settle_ns"], (None, 50))
+            self.assertEqual(found["modes_sp.step_6g_db"], (10, 14))
+
+    def test_mode_row_missing(self):
+        with self.assertRaises(CrossingError):
+            run.limits(self.config, {"spec": MODE_ROWS[1:]})
+
+    def test_mode_row_without_limit(self):
+        with self.assertRaises(CrossingError):
+            run.mode_limits([{"name": "x", "figure": "pd.pd_current_ua"}], "test")
+
     def test_rows_at_every_corner(self):
-        found = run.limits(self.config, {})
+        found = run.limits(self.config, {"spec": MODE_ROWS})
         self.assertEqual(found["sp.s21_min_db"], (8, None))
         self.assertEqual(found["sp.delta_max"], (None, 1))
         self.assertEqual(found["headroom.i_m1_ma"], (2.975, 4.025))
@@ -119,11 +147,11 @@ class Limits(unittest.TestCase):
 
     def test_row_without_limit(self):
         with self.assertRaises(CrossingError):
-            run.limits(self.config, {"spec": [{"name": "drop", "figure": "headroom.rd1_drop_mv"}]})
+            run.limits(self.config, {"spec": MODE_ROWS + [{"name": "drop", "figure": "headroom.rd1_drop_mv"}]})
 
     def test_disagrees_with_the_lock(self):
         with self.assertRaises(CrossingError):
-            run.limits(self.config, {"spec": [{"name": "s21", "figure": "sp.s21_min_db", "min": 9}]})
+            run.limits(self.config, {"spec": MODE_ROWS + [{"name": "s21", "figure": "sp.s21_min_db", "min": 9}]})
 
     def test_missing_file(self):
         with self.assertRaises(CrossingError):
