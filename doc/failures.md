@@ -288,3 +288,47 @@ that change.
 - Fix: the planted slip is a decimal one, 0.16 nH for 1.6 nH, which takes the peaking away
   (S21 3.83 dB at ss_hot in the faults check of `signoff run signoff/lna.toml` on commit
   6453c5b).
+
+## F23. A drain switch in XMNP's branch moved every stage current
+- Seen (schematic, tt, scratch power-down decks on the first cut of the power-down): with an
+  NMOS switch in series with XMNP's drain, XMNP lost 0.21 V of VDS and the mirror about 2.4 % of
+  its current, so M1 fell from 2.967 to 2.898 mA and every copy with it.
+- Cause: XMNP (l = 2 um) sets the PMOS mirror's 50 uA, and its own VDS was all the switch could
+  take it from.
+- Fix: XMNP is switched at its gate. A pass gate (XMSN, XMSP) takes its gate NGP from IBIAS when
+  EN is 1, and XMCP clamps NGP to VSS in power-down. The mirror is back at 50.23 uA and M1 at
+  2.967 mA, as before the power-down.
+
+## F24. Where the gain step sits
+All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic unless noted.
+- A switched shunt at D1 (extracted core, tt): 20 fF at D1 alone cost 0.8 dB of S21 at 10.6 GHz
+  (11.44 to 10.65 dB), and a 20-60 ohm shunt to AC ground made a step that ran from +2.2 dB
+  (3.1 GHz) to -4.4 dB (10.6 GHz) about its 6 GHz value. The common-gate stage falls about
+  5.5 dB across the band in high gain and is flat with the shunt. A series RC shunt resonated
+  with L_D1 near 3 GHz. Not kept: it costs the high-gain margin and step_flat both.
+- A step after D1 (extracted core, ff_hot, p1db drives): D1 itself is only about 0.3 dB
+  compressed at -10 dBm, but G2 would swing about 0.27 V pk there, far beyond M2's overdrive, so
+  the step has to act at D1 or ahead of it. Kept: current steering in the common-gate stage,
+  which keeps the input resistance and so the T-match.
+- Five always-on units with a 15-unit dump on VDDF (ss_hot): high gain lost 0.19 dB of S21 and
+  gained 0.09 dB of NF, mostly from the dump's junctions at SRC1. Low-gain NF was 17.4 dB for a
+  12.1 dB step. An 8-unit dump gave 14.95 dB of NF but only a 9.6 dB step.
+- The dump units switched straight off VDDF left D1 about 0.44 V higher in low gain, and C_c1
+  with R_b2 kicked G2 by about 0.4 V (a 16-20 ns decay). Fix: R_D1 hangs from VDDL, which VDDF
+  feeds through the 800 um switch XSW in high gain and through R_X in low gain, where the dump's
+  current makes the drop R_D1 no longer makes. D1 keeps its level within 1-4 mV (tt, ff_hot).
+- Gate lines driven through 4-8 um transmission gates, with XSW switched straight from the
+  logic: the low-to-high edge took 52 ns at tt (-0.38 dB at 65 ns), the gates' resistance
+  bounding the 10 pF of VGH, and D1 bumped 0.27 V. Fix: wide gates, and XSW's gate pulled down
+  by an NMOS on VGH, so VDDL returns only with M1's current.
+- A two-unit line replica (300 uA) settled in 27 ns at tt, -0.30 dB at 50 ns. Kept: four units
+  at 600 uA.
+- A small VDDL bypass (0.2-0.5 pF) to tilt the step tilted it the wrong way (12.4 dB at
+  3.1 GHz) and raised the low-gain NF to 16.5 dB. Kept: 5.05 pF with R_T 16.5 ohm in series.
+
+## F25. The trapezoidal rule stalled at a GS edge
+- Seen: the pd and pd_nodes benches stopped with 'timestep too small' at node VGL at the GS
+  edge (schematic, tt) once the gain step was in the core.
+- Cause: the line clamps and transmission gates switch 10 pF lines in a few hundred ps while
+  the deck steps at up to 10 ns, and the trapezoidal rule rings on the stiff node.
+- Fix: the mode transients (pd, pd_nodes, wake, startup, gs_settle) integrate with gear.
