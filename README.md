@@ -11,19 +11,40 @@ a shunt-peaked load follows, then a source-follower buffer into 50 ohm, a mirror
 ```
                  VDD ─R_F1─┬─ VDDF (gain stages)        VDD ─R_F2─┬─ VDDB (follower drain)
                            C_F1                                   C_F2       │
-                 VDDF─R_D1─[L_D1]─┐      VDDF─R_D2─[L_D2]─┐          VDDB    M3 (SF)
+   VDDF ─XSW (high gain)/R_X─ VDDL                                           │
+                 VDDL─R_D1─[L_D1]─┐      VDDF─R_D2─[L_D2]─┐          VDDB    M3 (SF)
                                   D1 ─C_c1─┬─ G2          D2 ─C_c2─┬─ G3 ───┤
-RFIN ─C_in─ IN_A ─[L1]─ SRC1 ── M1 (CG)    R_b2            M2 (CS) R_b3      S3 ─C_out─ RFOUT
-                          │      gate: VG1 (bypassed)       │      (to VDDB) │
-                        [L_s]                               VSS              M4 (sink)
-                          LS_B ─R_s─ VSS                                     VSS
+RFIN ─C_in─ IN_A ─[L1]─ SRC1 ─┬ M1 A (VG1) R_b2            M2 (CS) R_b3      S3 ─C_out─ RFOUT
+                          │   ├ M1 B (VGH, high gain)       │      (to VDDB) │
+                          │   └ dump (VGL, low gain) ─ VDDL VSS              M4 (sink)
+                        [L_s]                                                VSS
+                          LS_B ─R_s─ VSS
 IBIAS ─ bias: reference diode, PMOS mirror, CG replica, M2 and M4 copies ─> VG1, VB2, VB4
+EN ─ pull-down, buffer: mirror off, copies clamped    GS, EN ─ step: line replica ─> VGH or VGL
 ```
 Square brackets: inductor models (`ip/ind_q10.sp`, 3.77 ohm/nH) outside the drawn core; the
-rest is `lna_core`. Ports of `lna` (`ip/lna.sp`): `RFIN RFOUT VDD VSS IBIAS`; IBIAS sinks 100 uA
-from an external reference. Both RF ports are AC-coupled inside. The follower's gate is biased
-from its own drain supply VDDB through R_b3, so M3 runs at VDS = VGS and its sink M4 keeps all
-the headroom that is left at 1.14 V.
+rest is `lna_core`. Ports of `lna` (`ip/lna.sp`): `RFIN RFOUT VDD VSS IBIAS GS EN`; IBIAS sinks
+100 uA from an external reference. Both RF ports are AC-coupled inside. The follower's gate is
+biased from its own drain supply VDDB through R_b3, so M3 runs at VDS = VGS and its sink M4 keeps
+all the headroom that is left at 1.14 V.
+
+Two 1.2 V CMOS inputs set the mode. GS = 1 steps the gain down by about 10 dB: M1's 20 units
+become 6 always-on units (A, on VG1) and 14 high-gain units (B, on VGH), and 17 dump units on
+VGL take B's place in low gain. The dump carries the same current at SRC1, so the input
+resistance and the T-match hold, but its signal goes to VDDL instead of D1, so the step is flat
+across the band and comes ahead of every stage that compresses. In low gain XSW opens and R_X
+drops what R_D1 no longer does, so D1 keeps its DC level and C_c1 does not kick G2. A replica of
+four M1 units, fed from the PMOS mirror, drives whichever line is on; the other is clamped to
+VSS. EN = 0 powers the core down: the PMOS mirror's gate line is pulled to VDD, XMNP's gate is
+clamped, and each bias copy is clamped to VSS, while IBIAS still sinks the reference's 100 uA. A
+weak pull-down holds an open EN, or a driver whose supply is off, at power-down. An open GS is
+not a supported state.
+
+| EN | GS | mode |
+|---|---|---|
+| 0 | either | power-down: no stage or mirror current, IBIAS still sinks 100 uA |
+| 1 | 0 | high gain |
+| 1 | 1 | low gain |
 
 ## Status
 
@@ -142,11 +163,14 @@ of the mirror's VDD tap failed LVS. That `make test`, in a clean clone of commit
 
 ## Layout of the sources
 
-- `ip/`: the blocks (`lna_cg`, `lna_cs`, `lna_sf`, `lna_bias`, `lna_vddf`), the core that joins
-  them (`lna_core`), the inductor model and the top (`lna`).
+- `ip/`: the blocks (`lna_cg`, `lna_cs`, `lna_sf`, `lna_bias` with the power-down, `lna_step`
+  with the gain step's lines and load supply, `lna_vddf`), the core that joins them
+  (`lna_core`), the inductor model and the top (`lna`).
 - `benches/`: plain ngspice decks, one figure family each (`sp`, `noise`, `psr`, `p1db`,
   `power`, `function`, and `headroom`, which probes devices and so runs on the schematic only);
-  `benches/rfmeas.py` turns what they write into figures.
+  for the modes `modes_sp` (both gains and the step), `noise_lg`, `psr_lg`, `p1db_lg`, `pd`
+  (power-down current, EN driven low and open), `pd_nodes` (schematic only), `wake`, `startup`
+  and `gs_settle`; `benches/rfmeas.py` turns what they write into figures.
 - `layout/`: `lna_core.py` (the drawing), `lvs_netlist.py` (the LVS netlist), `cpara.py` (the
   extracted netlist that sign-off simulates), `png.py`.
 - `signoff/`: `lna.toml` (every locked row on the extracted core), `lna_schematic.toml` (the same
