@@ -35,7 +35,7 @@ LABELS = {  # row: parameter, conditions
     "delta": ("abs(delta)", "highest, 0.1-20 GHz"),
     "psr": ("Supply to output gain", "highest, 1 MHz-10.6 GHz, into 50 ohm"),
     "p1db": ("Input P1dB", "6 GHz, transient power sweep"),
-    "power": ("Supply power", "1.2 V, 27 C, tt, with the 100 uA reference"),
+    "power": ("Supply power", "1.2 V, 27 C, tt, high gain, with the 100 uA reference"),
     "function_tt": ("6 GHz tone gain from power-up", "-30 dBm, typical corner alone"),
     "function": ("6 GHz tone gain from power-up", "-30 dBm, every corner"),
     "s21_mismatch": ("S21 over 16 mismatch samples", "lowest, 3.1-10.6 GHz, ss_hot"),
@@ -51,8 +51,28 @@ LABELS = {  # row: parameter, conditions
     "i_m1": ("M1 current", "drain current"),
     "i_m2": ("M2 current", "drain current"),
     "i_m3": ("Follower current", "M4's drain current"),
-    "power_corners": ("Supply power", "every corner"),
-    "core_power": ("Supply power of the drawn core", "extracted, three corners"),
+    "power_corners": ("Supply power", "every corner, high gain"),
+    "core_power": ("Supply power of the drawn core", "extracted, every corner, high gain"),
+    "step_6g": ("Gain step", "S21 in high minus low gain, 6 GHz"),
+    "step_flat": ("Gain step flatness", "largest departure from its 6 GHz value, 3.1-10.6 GHz"),
+    "s11_lg": ("S11, low gain", "highest, 3.1-10.6 GHz"),
+    "k_lg": ("Stability factor K, low gain", "lowest, 0.1-20 GHz"),
+    "delta_lg": ("abs(delta), low gain", "highest, 0.1-20 GHz"),
+    "nf_lg": ("Noise figure, low gain", "highest, 3.1-10.6 GHz, source at 290 K"),
+    "psr_lg": ("Supply to output gain, low gain", "highest, 1 MHz-10.6 GHz, into 50 ohm"),
+    "p1db_lg": ("Input P1dB, low gain", "6 GHz, drives up to +5 dBm"),
+    "pd_current_tt": ("Power-down supply current", "beyond the 100 uA reference, EN low, tt"),
+    "pd_current": ("Power-down supply current", "beyond the 100 uA reference, EN low, every corner"),
+    "pd_open": ("Power-down supply current, EN open", "beyond the 100 uA reference"),
+    "pd_nodes": ("Power-down gate and bias lines", "largest distance from the rail each is tied to"),
+    "ibias_room": ("IBIAS room in power-down", "V(VDD) - V(IBIAS)"),
+    "wake_dev": ("Wake, stage currents", "1 us after EN rises, against the settled mode"),
+    "wake_tone": ("Wake, 6 GHz tone gain", "after the currents are read, against the mode's ac gain"),
+    "startup_dev": ("Start-up, stage currents", "100 us supply ramp, then IBIAS and EN, against a fast power-up"),
+    "startup_i_m1": ("Start-up, M1 current", "after the slow start"),
+    "startup_i_m2": ("Start-up, M2 current", "after the slow start"),
+    "startup_i_m3": ("Start-up, follower current", "after the slow start"),
+    "gs_settle": ("GS edge settling", "6 GHz envelope within 0.5 dB of the new mode, either edge"),
 }
 FURTHER = [  # figure printed by a bench (no row at every corner), label, unit, bench
     ("s21_ripple_db", "S21 ripple, highest minus lowest 3.1-10.6 GHz", "dB", "sp"),
@@ -69,17 +89,49 @@ FURTHER = [  # figure printed by a bench (no row at every corner), label, unit, 
 COLORS = {"tt": "#000000", "ss_hot": "#d62728", "ff_hot": "#9467bd", "ff_cold": "#2ca02c",
           "ff_cold_low": "#ff7f0e"}
 AIMS = {"s21_ripple_db": 3.0, "s22_max_db": -8.0}  # the project's aims, shown and never judged
-STRICT = {"sp.k_min", "sp.delta_max"}  # the specification words these as K above 1, abs(delta) below 1
+STRICT = {"sp.k_min", "sp.delta_max", "modes_sp.lg_k_min", "modes_sp.lg_delta_max"}  # K above 1, abs(delta) below 1
 PNG_LIMIT = 80 * 1024
 PASSED = {"pass": "passed", "fail": "failed", "n/a": "had nothing to judge"}
+MODE_FIGURES = [  # bench, figure of its post.log, label, unit, rows that judge it
+    ("modes_sp", "step_6g_db", "Gain step at 6 GHz, high minus low gain", "dB", ["step_6g"]),
+    ("modes_sp", "step_flat_db", "Gain step, largest departure from its 6 GHz value, 3.1-10.6 GHz", "dB",
+     ["step_flat"]),
+    ("modes_sp", "lg_s21_6g_db", "S21 at 6 GHz, low gain", "dB", []),
+    ("noise_lg", "nf_max_db", "Noise figure, highest 3.1-10.6 GHz, low gain", "dB", ["nf_lg"]),
+    ("p1db_lg", "ip1db_dbm", "Input P1dB at 6 GHz, low gain", "dBm", ["p1db_lg"]),
+    ("wake", "lg_power_mw", "Supply power in low gain, with the reference", "mW", []),
+    ("pd", "pd_current_ua", "Power-down supply current beyond the reference, EN low", "uA",
+     ["pd_current_tt", "pd_current"]),
+    ("pd", "pd_current_open_ua", "Power-down supply current beyond the reference, EN open", "uA", ["pd_open"]),
+    ("wake", "wake_dev_pct", "Stage currents 1 us after EN rises, against the settled mode", "%", ["wake_dev"]),
+    ("wake", "wake_tone_err_db", "6 GHz tone gain after wake, against the mode's ac gain", "dB", ["wake_tone"]),
+    ("gs_settle", "settle_to_lg_ns", "Settling after GS rises, into low gain", "ns", ["gs_settle"]),
+    ("gs_settle", "settle_to_hg_ns", "Settling after GS falls, into high gain", "ns", ["gs_settle"]),
+    ("pd", "en_pulldown_ua", "EN pull-down current at EN = 1", "uA", []),
+]
+WORST_OF = {"gs_settle_ns": ("settle_to_lg_ns", "settle_to_hg_ns")}  # bench figures that are the larger of two
 
 # Every size the design section quotes, as device lines of the block files at the run's commit
 DESIGN_FACTS = [
-    ("ip/lna_cg.sp", r"XM1_\d+ D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 20),
+    ("ip/lna.sp", r"\.subckt lna RFIN RFOUT VDD VSS IBIAS GS EN", 1),
+    ("ip/lna_cg.sp", r"XM1_\d+ D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 6),
+    ("ip/lna_cg.sp", r"XM1_\d+ D1 VGH SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 14),
+    ("ip/lna_cg.sp", r"XMD_\d+ SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 17),
     ("ip/lna_cg.sp", r"XCIN RFIN IN_A cap_cmim w=32u l=32u", 1),
     ("ip/lna_cg.sp", r"XRS LS_B VSS VSS rppd w=40u l=0.5u b=0", 1),
-    ("ip/lna_cg.sp", r"XRD1 VDDF D1T VSS rppd w=8u l=5.4u b=0", 1),
+    ("ip/lna_cg.sp", r"XRD1 VDDL D1T VSS rppd w=8u l=5.4u b=0", 1),
     ("ip/lna_cg.sp", r"XCB\d VG1 VSS cap_cmim w=58u l=58u", 2),
+    ("ip/lna_step.sp", r"XMPB\d NBI NPG VDD VDD sg13_lv_pmos w=150u l=1u ng=30", 4),
+    ("ip/lna_step.sp", r"XMRB\d NBD NBI NBS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 4),
+    ("ip/lna_step.sp", r"XCH\d VGH VSS cap_cmim w=58u l=58u", 2),
+    ("ip/lna_step.sp", r"XCL VGL VSS cap_cmim w=58u l=58u", 1),
+    ("ip/lna_step.sp", r"XCL[BHL] (NBI|VGH|VGL) (ENB|HGONB|LGONB) VSS VSS sg13_lv_nmos w=\d+u l=0.13u ng=1", 3),
+    ("ip/lna_step.sp", r"XSW VDDL SWG VDDF VDDF sg13_lv_pmos w=800u l=0.13u ng=160", 1),
+    ("ip/lna_step.sp", r"XRX VDDF VDDL VSS rppd w=4.5u l=2u b=0", 1),
+    ("ip/lna_bias.sp", r"XMEN EN VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1", 1),
+    ("ip/lna_bias.sp", r"XMPU NPG ON VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1", 1),
+    ("ip/lna_bias.sp", r"XMCP NGP OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1", 1),
+    ("ip/lna_bias.sp", r"XMC[124] N(G1|B2|B4)I OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1", 3),
     ("ip/lna_cs.sp", r"XCc1 D1 G2 cap_cmim w=32u l=32u", 1),
     ("ip/lna_cs.sp", r"XRb2 VB2 G2 VSS rppd w=0.5u l=19u b=0", 1),
     ("ip/lna_cs.sp", r"XM2_\d+ D2 G2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1", 7),
@@ -260,11 +312,98 @@ def compression_curve(folder, f0=6e9):
     return curve, rfmeas.p1db(pins, gains)
 
 
-def agree(got, want, what, tolerance=2e-3):
-    """Stop unless a figure measured from a plot's data is the run's figure (values.csv keeps
-    six digits)."""
+def modes_curves(folder):
+    """Frequency (Hz) and S21 (dB) in high and low gain from a modes_sp bench's sp_hg.txt and
+    sp_lg.txt, and the bench's step and low-gain S21 figures, measured as benches/rfmeas.py
+    measures them."""
+    sweeps = {}
+    for mode in ("hg", "lg"):
+        cols = rfmeas.read_columns(os.path.join(folder, f"sp_{mode}.txt"), rfmeas.SP_COLUMNS)
+        sweeps[mode] = (cols["frequency"], [[complex(a, b) for a, b in zip(cols[f"real({n})"], cols[f"imag({n})"])]
+                                            for n in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")])
+    freqs = sweeps["hg"][0]
+    if sweeps["lg"][0] != freqs:
+        raise DataError(f"{folder}: the high- and low-gain sweeps differ in frequency")
+    curves = {"f": freqs}
+    for mode, (_, s) in sweeps.items():
+        curves[mode] = [rfmeas.db20(abs(x)) for x in s[1]]
+    figures = rfmeas.gain_step(freqs, curves["hg"], curves["lg"])
+    figures["lg_s21_6g_db"] = rfmeas.sp_figures(freqs, *sweeps["lg"][1])["s21_6g_db"]
+    return curves, figures
+
+
+def bench_corners(specs, bench):
+    """Corners a bench runs at: those of the rows that read it, every corner if none does."""
+    wanted = set()
+    for spec in specs:
+        if spec.get("figure", "").split(".")[0] == bench:
+            wanted |= set(spec.get("corners", CORNERS))
+    return [corner for corner in CORNERS if corner in wanted] if wanted else list(CORNERS)
+
+
+def mode_figures(run, specs):
+    """{(bench, figure): {corner: value, or None where the bench does not run}} of the mode
+    table, read from each bench's post.log and checked against the rows that judge it."""
+    specs = {spec["name"]: spec for spec in specs}
+    out = {}
+    for bench in dict.fromkeys(entry[0] for entry in MODE_FIGURES):
+        entries = [entry for entry in MODE_FIGURES if entry[0] == bench]
+        judged = list(dict.fromkeys(row for entry in entries for row in entry[4]))
+        for row in judged:
+            if row not in specs:
+                raise DataError(f"row {row} is not in signoff/{run.name}.toml")
+            if row not in run.items:
+                raise DataError(f"run {run.name}: report.json has no spec item {row}")
+        names = [entry[1] for entry in entries]
+        names += [name for name in dict.fromkeys(figure_name(specs[row]) for row in judged) if name not in names]
+        corners = bench_corners(specs.values(), bench)
+        read = {corner: read_figures(os.path.join(run.data(bench, corner), "post.log"), names) for corner in corners}
+        for corner, found in read.items():
+            for name, parts in WORST_OF.items():
+                if name in found:
+                    agree(max(found[part] for part in parts), found[name], f"{bench} at {corner}",
+                          source=f"the larger of {' and '.join(parts)} is", against=f"{name} is")
+        for row in judged:
+            for corner in specs[row].get("corners", CORNERS):
+                if corner not in read:
+                    raise DataError(f"row {row} judges {corner}, where bench {bench} does not run")
+                agree(read[corner][figure_name(specs[row])], corner_value(run.values, row, corner),
+                      f"{row} at {corner}", source=f"spec/{bench}/{corner}/post.log gives")
+        for entry in entries:
+            out[(bench, entry[1])] = {corner: read[corner][entry[1]] if corner in read else None
+                                      for corner in CORNERS}
+    return out
+
+
+def figure_name(spec):
+    bench, dot, name = spec.get("figure", "").partition(".")
+    if not dot or not bench or not name:
+        raise DataError(f"row {spec['name']}: figure {spec.get('figure')!r} is not BENCH.NAME")
+    return name
+
+
+def spread(by_corner):
+    """(lowest, its corner, highest, its corner) over the corners that have a value."""
+    found = [(corner, value) for corner, value in by_corner.items() if value is not None]
+    if not found:
+        raise DataError("no corner has a value")
+    low = min(found, key=lambda item: item[1])
+    high = max(found, key=lambda item: item[1])
+    return low[1], low[0], high[1], high[0]
+
+
+def check_diagram(diagram, ports):
+    """Stop unless the block diagram names every port of the top."""
+    missing = [port for port in ports if not re.search(rf"(?<!\w){re.escape(port)}(?!\w)", diagram)]
+    if missing:
+        raise DataError(f"README.md's block diagram lacks the ports {', '.join(missing)} of lna")
+
+
+def agree(got, want, what, tolerance=2e-3, source="the plotted data give", against="the run's row"):
+    """Stop unless a figure measured from a plot's data, or printed by a bench, is the run's
+    figure (values.csv keeps six digits)."""
     if abs(got - want) > tolerance * max(1.0, abs(want)):
-        raise DataError(f"{what}: the plotted data give {got:.6g}, the run's row {want:.6g}")
+        raise DataError(f"{what}: {source} {got:.6g}, {against} {want:.6g}")
 
 
 # ----------------------------------------------------------------------------- the runs
@@ -354,6 +493,25 @@ def check_design_text(root, commit):
                             f"{pattern!r}, the text quotes {count}")
 
 
+def top_ports(root, commit):
+    """Ports of lna in ip/lna.sp at the run's commit."""
+    match = re.search(r"(?m)^\.subckt lna ((?:\w+ ?)+)$", block_file(root, commit, "ip/lna.sp"))
+    if not match:
+        raise DataError(f"ip/lna.sp at {commit}: no '.subckt lna' line")
+    return match[1].split()
+
+
+def model_ports(root, commit):
+    """Ports of lna_rnm in model/lna_rnm.sv at the run's commit, which must have no mode input."""
+    match = re.search(r"(?s)module lna_rnm \((.*?)\);", block_file(root, commit, "model/lna_rnm.sv"))
+    if not match:
+        raise DataError(f"model/lna_rnm.sv at {commit}: no 'module lna_rnm (...);'")
+    ports = [declaration.split()[-1] for declaration in match[1].split(",") if declaration.strip()]
+    if any(port.lower() in ("gs", "en") for port in ports):
+        raise DataError(f"model/lna_rnm.sv at {commit}: ports {ports} take a mode, which the model section does not describe")
+    return ports
+
+
 def coil_values(root, commit):
     """{coil: nH} from ip/lna.sp at the run's commit."""
     text = block_file(root, commit, "ip/lna.sp")
@@ -399,14 +557,16 @@ def read_toml(path):
 def number(value, unit, row=""):
     if value is None:
         return "-"
-    if row == "delta":
+    if row in ("delta", "delta_lg"):
         return f"{value:.3f}"
-    if row == "k":
+    if row in ("k", "k_lg"):
         return f"{value:.1f}"
     if row == "model_s21":
         return f"{value:.5f}"
     if unit == "mV":
         return f"{value:.0f}"
+    if unit == "uA":
+        return f"{value:.3f}"
     return f"{value:.2f}"
 
 
@@ -457,7 +617,7 @@ def row_line(run, spec):
 
 
 # ----------------------------------------------------------------------------- plots
-def plots(out, label, sp, noise, psr, compression, limits):
+def plots(out, label, sp, noise, psr, compression, modes, limits):
     os.environ.setdefault("MPLCONFIGDIR", os.path.join(HERE, "..", "build", "mplconfig"))
     try:
         import matplotlib
@@ -545,6 +705,20 @@ def plots(out, label, sp, noise, psr, compression, limits):
     ax.set(xlim=(1e-3, 10.6), xlabel="frequency (GHz)", ylabel="|v(RFOUT) / v(VDD)| (dB)")
     ax.legend(loc="lower right", ncol=2)
     finish(fig, "psr", "Supply to output gain into 50 ohm at the five corners")
+
+    # S21 of both gains
+    fig, (ax,) = figure()
+    band(ax)
+    for corner in CORNERS:
+        c = modes[corner]
+        f = [x / 1e9 for x in c["f"]]
+        ax.plot(f, c["hg"], color=COLORS[corner], label=corner)
+        ax.plot(f, c["lg"], color=COLORS[corner], ls="--")
+    ax.set(xlim=(0, 20), ylim=(-20, 25), xlabel="frequency (GHz)", ylabel="S21 (dB)")
+    ax.add_artist(ax.legend(loc="lower center", ncol=3))
+    styles = [ax.plot([], [], color="#444444", ls=ls)[0] for ls in ("-", "--")]
+    ax.legend(styles, ["high gain, GS = 0", "low gain, GS = 1"], loc="lower right")
+    finish(fig, "modes_s21", "S21 in high and low gain at the five corners (band 3.1-10.6 GHz shaded)")
     return written
 
 
@@ -576,7 +750,8 @@ def write_sheet(context):
         "only. The input is a common-gate stage with a T-match, followed by a common-source gain stage "
         "with a shunt-peaked load and a source-follower buffer into 50 ohm. A mirror bias takes a "
         "100 uA reference, and RC filters clean the stages' supplies. The four inductors are lumped "
-        "Q = 10 coils outside the drawn core, which contains everything else.\n")
+        "Q = 10 coils outside the drawn core, which contains everything else. Two CMOS inputs from "
+        "the baseband set the mode: GS selects a low gain, and EN powers the block down.\n")
     add("```\n" + c["diagram"].strip("\n") + "\n```")
     add("Square brackets mark the inductors outside the core. Both RF ports are AC-coupled inside "
         "the block, so no DC flows into the source or the load.\n")
@@ -594,7 +769,12 @@ def write_sheet(context):
         ["VDD", "supply", "1.2 V supply", "1.14-1.26 V", "filtered inside for the gain stages and the follower"],
         ["VSS", "ground", "ground and substrate", "0 V", "sources of M2 and M4, R_s and every bypass"],
         ["IBIAS", "input", "bias reference, sinks 100 uA", "one NMOS VGS above VSS",
-         "fed from an external 100 uA source, counted in the supply power"],
+         "fed from an external 100 uA source, counted in the supply power, still sunk in power-down"],
+        ["GS", "input", "gain step, 1 = low gain", "0 or VDD (1.2 V CMOS)",
+         "must be driven, as an open GS is not a supported state"],
+        ["EN", "input", "enable, 1 = on, 0 = power-down", "0 or VDD (1.2 V CMOS)",
+         "fails safe, as a weak pull-down in the core holds an open pin, or a driver whose supply is "
+         f"off, at power-down. At EN = 1 it sinks {pulldown_text(c)}"],
     ]) + "\n")
 
     # operating conditions
@@ -623,8 +803,9 @@ def write_sheet(context):
     add("## Electrical characteristics\n")
     add(f"Min and max are taken over the five corners, or over the mismatch samples where the row "
         f"has them, with the corner or sample in parentheses. Typ is the typical corner. A row "
-        f"judged at one corner shows its single value. Runs: {x.where()} and {s.where()}, commit "
-        f"{commit}.\n")
+        f"judged at one corner shows its single value. Every row in this section is judged in high "
+        f"gain with EN = 1, unless its parameter names a mode. Runs: {x.where()} and {s.where()}, "
+        f"commit {commit}.\n")
     lines = []
     for spec in c["locked"]:
         if spec["name"] == "model_s21" and c["no_model"]:
@@ -638,10 +819,12 @@ def write_sheet(context):
         add("The real-number model's figures are not in this run. The sheet was generated with "
             "--no-model, so the model's agreement row and the model section are left out.\n")
 
-    add("The project holds itself to a few rows beyond the specification: gain flatness on the "
-        "extracted core, and headroom, stage currents and supply power at every corner on the "
-        f"schematic, where devices can be probed. Runs: {x.where()}, {s.where()} and "
-        f"{core.where()}, commit {commit}.\n")
+    add("The project holds itself to rows beyond the specification. Gain flatness is judged on the "
+        "extracted core. The gain step, the low gain, power-down, wake from power-down, start-up "
+        "from a slow supply and settling after a GS edge are judged on both netlists (see Modes). "
+        "Headroom, stage currents, supply power at every corner, and the power-down lines and "
+        "IBIAS room are judged on the schematic, where devices and inner nets can be probed. "
+        f"Runs: {x.where()}, {s.where()} and {core.where()}, commit {commit}.\n")
     lines = []
     for run in (x, s, core):
         specs = own_rows(c["root"], run.name)
@@ -661,16 +844,20 @@ def write_sheet(context):
     lines = [[label, unit, f"<= {AIMS[name]:g}" if name in AIMS else "-"] +
              [further_cell(v["further"][corner][name], name) for corner in CORNERS]
              for name, label, unit, _ in FURTHER]
-    lines.append(["Supply current, with the reference", "mA", "-", f"{v['power']['i_total_ma']:.2f}",
+    lines.append(["Supply current in high gain, with the reference", "mA", "-", f"{v['power']['i_total_ma']:.2f}",
                   "-", "-", "-", "-"])
     add(table(["Figure", "Unit", "Aim", *CORNERS], lines) + "\n")
+
+    add(modes_section(c))
 
     # model
     if not c["no_model"]:
         add("## Real-number model\n")
         add("The real-number model takes its parameters from the transistor benches at each corner and "
             "is compared with the extracted transistors at the same corner. Figures marked model come "
-            f"from the model, the others from the extracted core. Run: {x.where()}, commit {commit}.\n")
+            "from the model, the others from the extracted core. The model's ports are "
+            f"{words(c['model_ports'])}, so it has no mode input, and it is fitted to high gain with "
+            f"EN = 1. Run: {x.where()}, commit {commit}.\n")
         m = v["model"]
         lines = []
         for label, key, unit in (("S21 at 3.1 GHz", "s21_3g1_db", "dB"), ("S21 at 6 GHz", "s21_6g_db", "dB"),
@@ -693,19 +880,120 @@ def write_sheet(context):
         "power, from the same short transients that give the P1dB row.\n")
     add("![Gain against input power at 6 GHz](datasheet_p1db.png)\n")
     add("![Supply to output gain against frequency](datasheet_psr.png)\n")
+    add("The mode plot gives S21 in both gains from the modes_sp bench, whose two sweeps give the "
+        "gain-step rows and the low-gain S21 in Modes.\n")
+    add("![S21 in high and low gain against frequency](datasheet_modes_s21.png)\n")
 
     # layout
     add("## Layout\n")
     add(f"The drawn core measures {core.report['figures']['lna_core.area_um2'] / 1e6:.3f} mm2 and "
         f"carries {core.report['figures']['lna_core.wiring_fF']:.0f} fF of extracted wiring. In "
         f"{core.where()} {c['drc']} and {c['lvs']}. The picture is the layout drawn by "
-        f"`make png`, as committed in {c['picture_commit']}.\n")
+        f"`make png`, as committed in {c['picture_commit']}.{redrawn_text(c)}\n")
     add("![The drawn core](lna_core.png)\n")
 
     add(design_section(c))
     add(limits_section(c))
     add(comparison_section(c))
     return "\n".join(out).rstrip("\n") + "\n"
+
+
+def modes_section(c):
+    x = c["runs"]["lna"]
+    specs, modes = c["mode_specs"], c["modes"]
+    states = table(["EN", "GS", "Mode", "What runs"], [
+        ["1", "0", "high gain", "every stage, with all 20 M1 units on VG1 and VGH and R_D1's supply VDDL tied "
+         "to VDDF by XSW"],
+        ["1", "1", "low gain", "6 M1 units on VG1 and 17 dump units on VGL at the input, VDDL fed through R_X, "
+         "the rest as in high gain"],
+        ["0", "either", "power-down", "no stage current, every bias line clamped to VSS, IBIAS still sinking "
+         "its reference"],
+        ["open", "either", "power-down", "as EN = 0, held there by the pull-down on EN"],
+    ])
+    lines, partial = [], {}
+    for bench, name, label, unit, rows in MODE_FIGURES:
+        values = modes[(bench, name)]
+        shown = [corner for corner in CORNERS if values[corner] is not None]
+        if len(shown) < len(CORNERS):
+            partial[bench] = shown
+        lines.append([label, unit, mode_limit(rows, specs, shown)] +
+                     [number(values[corner], unit) for corner in CORNERS] + [mode_status(x, rows)])
+    notes = "".join(f"The {bench} bench runs at {words(shown)} only, the corners of its row, so the other "
+                    "corners show '-'. " for bench, shown in partial.items())
+    return unwrap(f"""## Modes
+
+Two 1.2 V CMOS inputs from the baseband set the mode. The specification's rows above are judged in
+high gain with EN = 1.
+
+{states}
+
+The gain step steers the signal current of the common-gate stage. M1's 20 units share SRC1, 6 of
+them on VG1 and 14 on VGH. In low gain VGH is pulled to VSS, and 17 dump units on VGL take their
+place at SRC1. The dump units are common-gate devices too, so the input stays matched, but their
+drains go to VDDL, the bypassed supply of R_D1, and only the 6 units left on VG1 deliver signal
+current into D1. In high gain the switch XSW ties VDDL to VDDF. In low gain XSW is open and VDDL
+is fed through R_X (131 ohm), which carries the current of M1 and the dump and drops about what
+R_D1 no longer does, so D1 keeps its DC level and C_c1 does not kick G2 at the edge. VGH and VGL
+come from a replica of four M1 units at 600 uA in lna_step, switched by a decode of EN and GS, and
+each is clamped to VSS while its mode is off.
+
+Power-down stops every stage current at the mirror. With EN = 0, NPG is pulled to VDD, so the
+PMOS mirror and every feed on NPG stop together, the gain step's replica among them. XMNP's gate is
+switched from IBIAS to VSS, and clamps hold the lines of VG1's replica and of the M2 and M4 copies
+at VSS. The reference diode stays on IBIAS, so the external source can keep sinking its 100 uA.
+EN is pulled down by XMEN, an NMOS of 0.15 um by 10 um with its gate on VDD, so an open pin, or a
+driver whose own supply is off, reads as power-down. While EN = 1 the pull-down draws its current
+from the driver. When EN rises, the mirror and the bias filters return.
+
+The figures below are from {x.where()}, commit {c['commit_text']}, on the extracted core with the
+four inductor models. Each is read from its bench's log. A figure that a row judges is checked
+against that row's value at every corner, and the status column gives the row's status. The power-down currents are the supply current beyond the 100 uA
+reference, printed as they come, so a leakage of a few nA can show as a small negative number.
+{notes}The headroom and stage-current rows are judged in high gain only. The low-gain S11,
+stability and supply-rejection rows, the start-up rows and the schematic's power-down rows are in
+the table of the project's own rows above.
+
+{table(["Figure", "Unit", "Limit", *CORNERS, "Status"], lines)}
+""")
+
+
+def mode_limit(rows, specs, shown):
+    """The limits of a mode figure's rows, each with its corners where it judges fewer than shown."""
+    parts = []
+    for row in rows:
+        spec = specs[row]
+        corners = spec.get("corners", CORNERS)
+        text = limit_text(spec)
+        if set(corners) < set(shown):
+            text += f" ({', '.join(corners)})"
+        parts.append(text)
+    return ", ".join(parts) or "-"
+
+
+def mode_status(run, rows):
+    found = [(row, run.status(row)) for row in rows]
+    if not found:
+        return "no row"
+    if len({status for _, status in found}) == 1:
+        return found[0][1]
+    return ", ".join(f"{status} ({row})" for row, status in found)
+
+
+def pulldown_text(c):
+    low, low_at, high, high_at = spread(c["modes"][("pd", "en_pulldown_ua")])
+    return f"{number(low, 'uA')} uA ({low_at}) to {number(high, 'uA')} uA ({high_at}) (extracted, Modes)"
+
+
+def redrawn_text(c):
+    if not c["redrawn"]:
+        return ""
+    return (f" The drawing has changed since, in {words(c['redrawn'])}, so the picture is older than "
+            "the drawn core that the figures above come from.")
+
+
+def words(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 CORNER_ROLE = {
@@ -745,14 +1033,16 @@ the branch's noise binds at 3.1 GHz. With L_s = {coils['L_s']:g} nH and R_s = 5 
 the coil's own 24.7 ohm), R_p(3.1 GHz) is about 560 ohm and the branch adds about 0.09 to the
 noise factor there.
 
-M1 carries 3.0 mA in 20 instances of 2 x 2 um (80 um in all). The kit's RF model adds a fixed
-gate resistance of about 40 ohm to every instance whatever its finger count, so one 40-finger
-device added about 2 dB of noise figure, while 20 instances bring it down to about 2 ohm
-(Design failures, F2). Each instance is also the bias replica's unit device, so the 1:20 mirror
-sees the true mismatch. The gate is bypassed by 2 x 5.05 pF with no series resistor, because a
+M1 carries 3.0 mA in 20 instances of 2 x 2 um (80 um in all), 6 of them on VG1 and 14 on VGH, a
+line that the gain step switches (Modes). The kit's RF model adds a fixed gate resistance of about
+40 ohm to every instance whatever its finger count, so one 40-finger device added about 2 dB of
+noise figure, while 20 instances bring it down to about 2 ohm (Design failures, F2). Each
+instance is also the unit device of the replicas behind VG1 and VGH, so the mirrors see the true
+mismatch. VG1 and VGH are each bypassed by 2 x 5.05 pF with no series resistor, because a
 resistor's noise would reach a common-gate input almost in full.
 
-The load R_D1 (184 ohm) with L_D1 ({coils['L_D1']:g} nH) carries the low band. R_D1 sets the
+The load R_D1 (184 ohm) with L_D1 ({coils['L_D1']:g} nH) carries the low band. R_D1 hangs from
+VDDL, which the switch XSW ties to VDDF in high gain. R_D1 sets the
 noise at 3.1 GHz, because its noise reaches the input through a common-gate stage almost in
 full, so we kept it long and took M1's headroom at ff_hot (high rppd, the largest drop) from
 M1's current instead: at 3.0 mA M1 keeps {ffh['m1_margin_mv']:.0f} mV over VDSAT there (F18).
@@ -797,21 +1087,23 @@ M1's source outside the core. The resistor must follow the coil: a sweep of L_s 
 the old value set VG1 low and showed headroom that was not there (F11). A resistor from the
 replica's gate to its drain holds the drain near M1's VDS (F5). VB2 and VB4 come from copies of
 M2 and M4 at 100 and 50 uA, whose widths were set in simulation (M2's copy is 1.38 um against a
-plain ratio of 1.12 um, from the narrow-width effect). Every bias output has a 2 kohm, 5 pF
-filter (16 MHz), which settles within 0.3 us of power-up (F4).
+plain ratio of 1.12 um, from the narrow-width effect). Every output of lna_bias has a 2 kohm,
+5 pF filter (16 MHz), which settles within 0.3 us of power-up (F4). VGH and VGL come instead from
+a second replica in lna_step, four M1 units fed with 600 uA from the same PMOS gate line NPG, and
+are switched at each GS edge without a filter.
 
 At tt the stage currents are {ht['i_m1_ma']:.2f}, {ht['i_m2_ma']:.2f} and {ht['i_m3_ma']:.2f} mA
-against 3.0, 5.0 and 5.8 mA, and M1 carries {ht['m1_replica_ratio']:.2f} times 20 replica currents
+against 3.0, 5.0 and 5.8 mA, and M1 carries {ht['m1_replica_ratio']:.2f} times 20 currents of VG1's replica
 (schematic, headroom bench). These currents depart from the first budget of 2.0, 2.5 and 3.0 mA,
 which gave 6.0 dB of S21 and 6.2 dB of noise figure at 10.6 GHz (F3). They are fixed by the
 mirror and do not track temperature or rppd, because the currents buy little gain once M2 runs
-at a moderate density (F18). The supply power stays at
+at a moderate density (F18). The supply power in high gain stays at
 {corner_value(x.values, 'power', 'tt'):.2f} mW at tt, within 20 mW.
 
 ### Supply filters
 
 The baseband shares the die, so both supply branches are filtered. R_F1 (6.6 ohm, five 33 ohm
-rppd sections) and C_F1 (58.8 pF) feed VDDF, the gain stages' loads, with a corner near
+rppd sections) and C_F1 (58.8 pF) feed VDDF, the gain stages' loads (R_D1's through VDDL), with a corner near
 410 MHz. R_F2 (5.0 ohm) and C_F2 (39.2 pF) feed VDDB, the follower's drain, near 810 MHz,
 because M3's Cgd would otherwise carry raw VDD ripple into D2. The resistors are low because
 at 1.14 V every millivolt they drop is taken from M1's headroom, and below the filters' corners
@@ -914,7 +1206,7 @@ def comparison_section(c):
          f"{nf6:.2f} at 6 GHz at tt", "below 3.17 in band, 2.88 lowest", "5 lowest"],
         ["S11 (dB)", f"{s11['typ']:.1f} at tt, {s11['max']:.1f} at {s11['max_at']}", "below -15.58", "below -10"],
         ["S22 (dB)", f"{s22['tt']:.1f} at tt, {s22[s22_worst]:.1f} at {s22_worst}", "below -20", "not given"],
-        ["Supply, power", f"1.2 V, {power:.1f} mW at tt", "1.2 V, 5.82 mW", "1.8 V, 1 mA (1.8 mW)"],
+        ["Supply, power", f"1.2 V, {power:.1f} mW at tt in high gain", "1.2 V, 5.82 mW", "1.8 V, 1 mA (1.8 mW)"],
         ["Basis", "extracted core, typical and worst of five corners", "simulation, one condition",
          "simulation, one condition"],
     ]
@@ -998,6 +1290,18 @@ def gather(args):
             agree(sp_figures[name], further[corner][name], f"{name} at {corner}")
     agree(further["tt"]["s21_ripple_db"], corner_value(x.values, "s21_ripple", "tt"), "S21 ripple at tt")
 
+    # modes: the table's figures from the benches' logs, and S21 of both gains against them
+    specs = locked + list(own_rows(root, "lna").values())
+    modes = mode_figures(x, specs)
+    modes_sp = {}
+    for corner in CORNERS:
+        curves, step = modes_curves(x.data("modes_sp", corner))
+        agree(step["step_6g_db"], corner_value(x.values, "step_6g", corner), f"gain step at {corner}")
+        agree(step["step_flat_db"], corner_value(x.values, "step_flat", corner), f"gain step flatness at {corner}")
+        agree(step["lg_s21_6g_db"], modes[("modes_sp", "lg_s21_6g_db")][corner], f"low-gain S21 at 6 GHz at {corner}",
+              against="its post.log")
+        modes_sp[corner] = curves
+
     stage_names = [f"{stage}_gain_{tag}_db" for stage in ("cg", "cs", "sf") for tag in ("3g1", "6g", "10g6")]
     headroom_names = ["m1_vds", "m1_vdsat", "m1_margin_mv", "m4_margin_mv", "feed_margin_mv",
                       "i_m1_ma", "i_m2_ma", "i_m3_ma", "m1_replica_ratio"]
@@ -1027,13 +1331,18 @@ def gather(args):
     readme = os.path.join(root, "README.md")
     if not os.path.isfile(readme):
         raise DataError(f"missing {readme}")
-    blocks = re.findall(r"(?s)```\n(.*?)```", open(readme).read())
+    with open(readme) as stream:
+        blocks = re.findall(r"(?s)```\n(.*?)```", stream.read())
     diagram = [b for b in blocks if "RFIN" in b and "IBIAS" in b]
     if not diagram:
         raise DataError("README.md has no block diagram")
-    picture = git(root, "log", "-1", "--format=%h", "--", "doc/lna_core.png").strip()
+    check_diagram(diagram[0], top_ports(root, commit))
+    picture = git(root, "log", "-1", "--format=%h", commit, "--", "doc/lna_core.png").strip()
     if not picture:
         raise DataError("doc/lna_core.png is not committed")
+    if not git(root, "log", "-1", "--format=%h", commit, "--", "layout/lna_core.py").strip():
+        raise DataError("layout/lna_core.py is not committed")
+    redrawn = git(root, "log", "--format=%h", f"{picture}..{commit}", "--", "layout/lna_core.py").split()
     return {
         "root": root, "runs": runs, "commit": commit, "commit_text": commit_text,
         "no_model": args.no_model, "locked": locked, "locked_names": {spec["name"] for spec in locked},
@@ -1043,7 +1352,11 @@ def gather(args):
         "lvs": " and ".join(f"LVS {PASSED.get(item['status'], item['status'])} ({item['text']})" for item in lvs),
         "diagram": diagram[0],
         "picture_commit": picture,
-        "curves": (sp, noise, psr, compression),
+        "redrawn": redrawn,
+        "model_ports": [] if args.no_model else model_ports(root, commit),
+        "modes": modes,
+        "mode_specs": {spec["name"]: spec for spec in specs},
+        "curves": (sp, noise, psr, compression, modes_sp),
     }
 
 
