@@ -228,8 +228,10 @@ class Runs(Scratch):
         shutil.copy(os.path.join(CASES, "datasheet_values.csv"), os.path.join(folder, "spec", "values.csv"))
         if column != "configured":
             path = os.path.join(folder, "spec", "values.csv")
-            text = open(path).read().replace(",configured", f",{column}")
-            open(path, "w").write(text)
+            with open(path) as stream:
+                text = stream.read().replace(",configured", f",{column}")
+            with open(path, "w") as stream:
+                stream.write(text)
         report = {"verdict": "OPEN", "inputs": {}, "figures": {},
                   "checks": {"spec": {"items": items or [], "notes": list(notes)}}}
         with open(os.path.join(folder, "report.json"), "w") as stream:
@@ -298,6 +300,29 @@ class Commit(Scratch):
         finally:
             datasheet.DESIGN_FACTS = facts
 
+    def test_model_ports(self):
+        os.makedirs(os.path.join(self.d, "model"))
+        header = "module lna_rnm (\n  input  real rf_in,\n  output real rf_out,\n  input  real vdd,\n  input  real ibias{}\n);\n"
+        for extra in ("", ",\n  input  logic gs"):
+            with open(os.path.join(self.d, "model", "lna_rnm.sv"), "w") as stream:
+                stream.write("// model\n" + header.format(extra) + "endmodule\n")
+            git_commit(self.d, "model/lna_rnm.sv")
+            commit = datasheet.git(self.d, "rev-parse", "HEAD").strip()
+            if extra:
+                with self.assertRaises(DataError):
+                    datasheet.model_ports(self.d, commit)
+            else:
+                self.assertEqual(datasheet.model_ports(self.d, commit), ["rf_in", "rf_out", "vdd", "ibias"])
+
+    def test_top_ports(self):
+        with self.assertRaises(DataError):
+            datasheet.top_ports(self.d, self.commit)
+        with open(os.path.join(self.d, "ip", "lna.sp"), "w") as stream:
+            stream.write(".subckt lna RFIN RFOUT VDD VSS IBIAS GS EN\n" + self.text + ".ends lna\n")
+        git_commit(self.d, "ip/lna.sp")
+        commit = datasheet.git(self.d, "rev-parse", "HEAD").strip()
+        self.assertEqual(datasheet.top_ports(self.d, commit), ["RFIN", "RFOUT", "VDD", "VSS", "IBIAS", "GS", "EN"])
+
     def test_changed_inputs(self):
         class Recorded:
             def __init__(self, inputs):
@@ -308,3 +333,369 @@ class Commit(Scratch):
         self.assertEqual(datasheet.changed_inputs(self.d, self.commit, runs), [])
         runs = [Recorded({"ip/lna.sp": "0" * 64, "ip/lna_cg.sp": same})]
         self.assertEqual(datasheet.changed_inputs(self.d, self.commit, runs), ["ip/lna.sp", "ip/lna_cg.sp"])
+
+
+# ----------------------------------------------------------------------------- a whole sheet
+ROOT = os.path.join(HERE, "..")
+DIAGRAM = "RFIN ─ M1 ─ M2 ─ M3 ─ RFOUT\nVDD VSS\nIBIAS GS EN ─ bias and gain step\n"
+MODE_POST = {  # bench: {figure: value at tt}; each corner adds its index times the step
+    "modes_sp": None,
+    "noise_lg": {"nf_max_db": 11.2},
+    "p1db_lg": {"ip1db_dbm": -6.4},
+    "wake": {"lg_power_mw": 17.6, "wake_dev_pct": 0.31, "wake_tone_err_db": 0.07},
+    "pd": {"pd_current_ua": 0.0128, "pd_current_open_ua": -0.0284, "en_pulldown_ua": 2.319},
+    "gs_settle": {"settle_to_lg_ns": 21.5, "settle_to_hg_ns": 33.0},
+}
+
+
+def git_commit(root, *paths):
+    environment = dict(os.environ, GIT_AUTHOR_NAME="test", GIT_AUTHOR_EMAIL="test@localhost",
+                       GIT_COMMITTER_NAME="test", GIT_COMMITTER_EMAIL="test@localhost")
+    for command in (["add", *paths], ["commit", "-q", "-m", "files"]):
+        subprocess.run(["git", "-C", root, *command], check=True, env=environment)
+
+
+def write_columns(path, scale, columns):
+    with open(path, "w") as stream:
+        stream.write(" ".join([scale, *columns]) + "\n")
+        rows = zip(*columns.values())
+        for x, row in zip(SWEEP, rows):
+            stream.write(" ".join(f"{v:.12e}" for v in (x, *row)) + "\n")
+
+
+SWEEP = [0.05e9 + i * 0.05e9 for i in range(400)]
+
+
+def synthetic_project(d, diagram=DIAGRAM):
+    """A project with the repository's block files and configurations, and a sign-off run of
+    every bench the sheet reads, with rows made from the same data; returns (root, run)."""
+    root, run = os.path.join(d, "project"), os.path.join(d, "project", "build", "signoff")
+    for folder in ("ip", "signoff", "layout", "doc", "model"):
+        os.makedirs(os.path.join(root, folder))
+    shutil.copy(os.path.join(ROOT, "model", "lna_rnm.sv"), os.path.join(root, "model", "lna_rnm.sv"))
+    for name in os.listdir(os.path.join(ROOT, "ip")):
+        shutil.copy(os.path.join(ROOT, "ip", name), os.path.join(root, "ip", name))
+    for name in ("lna.toml", "lna.limits.toml", "lna_schematic.toml", "lna_core.toml", "pending"):
+        shutil.copy(os.path.join(ROOT, "signoff", name), os.path.join(root, "signoff", name))
+    with open(os.path.join(root, "README.md"), "w") as stream:
+        stream.write(f"# lna\n\n```\n{diagram}```\n")
+    for name in ("layout/lna_core.py", "doc/lna_core.png"):
+        with open(os.path.join(root, name), "w") as stream:
+            stream.write("drawing\n")
+    subprocess.run(["git", "init", "-q", root], check=True)
+    git_commit(root, ".")
+
+    config = datasheet.read_toml(os.path.join(root, "signoff", "lna.toml"))
+    locked = datasheet.read_toml(os.path.join(root, config["include"]))["spec"]
+    for name, column in (("lna", "configured"), ("lna_schematic", "schematic"), ("lna_core", "layout")):
+        specs = ([] if name == "lna_core" else locked) + list(datasheet.own_rows(root, name).values())
+        figures = bench_data(os.path.join(run, name, "spec"), name)
+        rows, items, notes = [], [], []
+        for spec in specs:
+            bench, _, figure = spec["figure"].partition(".")
+            for corner in spec.get("corners", datasheet.CORNERS):
+                value = figures.get((bench, corner), {}).get(figure, 1.0 + len(rows) * 0.01)
+                places = [f" sample {n}" for n in range(1, spec["samples"] + 1)] if "samples" in spec else [""]
+                rows += [f"{spec['name']},{corner}{p},{value:.6g},{spec.get('unit', '')},{column}" for p in places]
+            if spec.get("stretch"):
+                notes.append(f"stretch row {spec['name']}, met: 1 dB at tt")
+            else:
+                items.append({"name": spec["name"], "status": "pass"})
+        with open(os.path.join(run, name, "spec", "values.csv"), "w") as stream:
+            stream.write("row,where,value,unit,netlist\n" + "\n".join(rows) + "\n")
+        report = {"verdict": "PASS", "inputs": {}, "figures": {"lna_core.area_um2": 268800.0, "lna_core.wiring_fF": 2500.0},
+                  "checks": {"spec": {"items": items, "notes": notes},
+                             "drc": {"items": [{"name": "lna_core", "status": "pass", "text": "0 errors"}]},
+                             "lvs": {"items": [{"name": "lna_core", "status": "pass", "text": "match"}]}}}
+        with open(os.path.join(run, name, "report.json"), "w") as stream:
+            json.dump(report, stream)
+    return root, run
+
+
+def bench_folder(spec, bench, corner):
+    folder = os.path.join(spec, bench, corner)
+    os.makedirs(folder, exist_ok=True)
+    return folder
+
+
+def post(folder, figures, name="post.log"):
+    with open(os.path.join(folder, name), "a") as stream:
+        stream.write("".join(f"{key} = {value:.6g}\n" for key, value in figures.items()))
+
+
+def bench_data(spec, name):
+    """Data files and logs of every bench the sheet reads, {(bench, corner): {figure: value}}."""
+    out = {}
+    for n, corner in enumerate(datasheet.CORNERS):
+        gain = 4.0 + 0.25 * n
+        folder = bench_folder(spec, "sp", corner)
+        write(os.path.join(folder, "sp.txt"), [[f, 0.0, f, 0.1, f, gain * (1 + f / 1e11), f, 0.0, f, 0.01, f, 0.0,
+                                                f, -0.3, f, 0.0] for f in SWEEP])
+        _, figures = datasheet.sp_curves(folder)
+        figures |= {f"{stage}_gain_{tag}_db": 1.0 + n for stage in ("cg", "cs", "sf") for tag in ("3g1", "6g", "10g6")}
+        names = [f[0] for f in datasheet.FURTHER if f[3] == "sp"]
+        names += [key for key in figures if "_gain_" in key and key not in names and corner == "tt"]
+        post(folder, {key: figures[key] for key in names})
+        out[("sp", corner)] = figures
+
+        folder = bench_folder(spec, "noise", corner)
+        vn = math.sqrt(K_T0_50 * (1 + 0.1 * n))
+        write(os.path.join(folder, "noise.txt"), [[f, vn * (1 + f / 2e10)] for f in SWEEP])
+        _, figures = datasheet.noise_curve(folder)
+        post(folder, {"nf_6g_db": figures["nf_6g_db"]})
+        out[("noise", corner)] = figures
+
+        folder = bench_folder(spec, "psr", corner)
+        write(os.path.join(folder, "psr.txt"), [[f, 0.05 + 0.01 * n + f / 1e12] for f in [1e6] + SWEEP[:212]])
+        out[("psr", corner)] = datasheet.psr_curve(folder)[1]
+
+        folder = bench_folder(spec, "p1db", corner)
+        t = [x * 2e-12 for x in range(0, 1501)]
+        with open(os.path.join(folder, "p1db.txt"), "w") as stream:
+            for pin, drop in zip((-30, -25, -20, -15, -10), (0, 0, 0.5, 1.5, 3)):
+                amplitude = datasheet.rfmeas.dbm_to_emf(pin) / 2 * 10 ** ((12 - n - drop) / 20)
+                write(os.path.join(folder, f"p{pin}.txt"), [[x, amplitude * math.sin(2 * math.pi * 6e9 * x)] for x in t])
+                stream.write(f"{pin} p{pin}.txt 0.5e-9\n")
+        curve, point = datasheet.compression_curve(folder)
+        post(folder, {"gain_small_db": curve["gain"][0]})
+        out[("p1db", corner)] = {"ip1db_dbm": point}
+
+        folder = bench_folder(spec, "model", corner)
+        figures = {key: 0.5 + 0.1 * n for key in datasheet.MODEL_FIGURES}
+        post(folder, figures, "command.log")
+        out[("model", corner)] = figures
+
+        folder = bench_folder(spec, "modes_sp", corner)
+        columns = {}
+        for mode, s21 in (("hg", gain), ("lg", 1.0 + 0.05 * n)):
+            s = {"s_1_1": 0.1j, "s_2_1": s21, "s_1_2": 0.01, "s_2_2": -0.3}
+            values = {}
+            for key, z in s.items():
+                values[f"real({key})"] = [complex(z).real * (1 + (f > 8e9) * 0.05 * (mode == "lg"))
+                                          if key == "s_2_1" else complex(z).real for f in SWEEP]
+                values[f"imag({key})"] = [complex(z).imag] * len(SWEEP)
+            write_columns(os.path.join(folder, f"sp_{mode}.txt"), "frequency", values)
+            columns[mode] = values
+        _, figures = datasheet.modes_curves(folder)
+        post(folder, {key: figures[key] for key in ("step_6g_db", "step_flat_db", "lg_s21_6g_db")})
+        out[("modes_sp", corner)] = figures
+
+        for bench, figures in MODE_POST.items():
+            if figures is None or bench == "gs_settle" and corner == "ff_cold_low":
+                continue
+            figures = {key: value + 0.1 * n for key, value in figures.items()}
+            if bench == "gs_settle":
+                figures["gs_settle_ns"] = max(figures["settle_to_lg_ns"], figures["settle_to_hg_ns"])
+            post(bench_folder(spec, bench, corner), figures)
+            out[(bench, corner)] = figures
+
+        headroom = {"m1_vds": 0.3, "m1_vdsat": 0.2, "m1_margin_mv": 100 + n, "m4_margin_mv": 90, "feed_margin_mv": 160,
+                    "i_m1_ma": 2.96, "i_m2_ma": 4.94, "i_m3_ma": 5.81, "m1_replica_ratio": 0.99}
+        post(bench_folder(spec, "headroom", corner), headroom, "run.log")
+        out[("headroom", corner)] = headroom
+        post(bench_folder(spec, "power", corner), {"i_total_ma": 14.2, "power_mw": 17.0 + n}, "run.log")
+        out[("power", corner)] = {"power_mw": 17.0 + n}
+    return out
+
+
+class Sheet(Scratch):
+    def gather(self, **given):
+        return self.gather_from(*synthetic_project(self.d, **given))
+
+    def test_whole_sheet(self):
+        sheet = datasheet.write_sheet(self.gather())
+        self.assertIn("## Modes", sheet)
+        self.assertLess(sheet.index("## Electrical characteristics"), sheet.index("## Modes"))
+        self.assertLess(sheet.index("## Modes"), sheet.index("## Real-number model"))
+        self.assertIn("| Settling after GS rises, into low gain | ns | <= 50 | 21.50 | 21.60 | 21.70 | 21.80 | - | met |",
+                      sheet)
+        self.assertIn("| Power-down supply current beyond the reference, EN low | uA | <= 10 (tt), <= 50 | "
+                      "0.013 | 0.113 | 0.213 | 0.313 | 0.413 | met |", sheet)
+        self.assertIn("| EN pull-down current at EN = 1 | uA | - | 2.319 | 2.419 | 2.519 | 2.619 | 2.719 | no row |", sheet)
+        self.assertIn("At EN = 1 it sinks 2.319 uA (tt) to 2.719 uA (ff_cold_low) (extracted, Modes) |", sheet)
+        self.assertIn("| GS | input |", sheet)
+        self.assertIn("The gs_settle bench runs at tt, ss_hot, ff_hot and ff_cold only", sheet)
+        self.assertIn("![S21 in high and low gain against frequency](datasheet_modes_s21.png)", sheet)
+        # the step at tt: 20 log10(4) from a low gain of 1, which is 5 % higher above 8 GHz
+        self.assertIn(f"| Gain step at 6 GHz, high minus low gain | dB | 10 to 14 | {20 * math.log10(4):.2f} |", sheet)
+        self.assertIn(f"| Gain step, largest departure from its 6 GHz value, 3.1-10.6 GHz | dB | <= 1.5 | "
+                      f"{20 * math.log10(1.05):.2f} |", sheet)
+        self.assertNotIn("The drawing has changed since", sheet)
+
+    def test_plotted_step_not_the_row(self):
+        # a low-gain sweep 10 % higher at ff_hot than the one that gave the bench's rows
+        root, run = synthetic_project(self.d)
+        path = os.path.join(run, "lna", "spec", "modes_sp", "ff_hot", "sp_lg.txt")
+        write_sp(path, lambda f: 1.1 * (1.1 if f <= 8e9 else 1.155))
+        with self.assertRaises(DataError):
+            self.gather_from(root, run)
+
+    def gather_from(self, root, run):
+        args = type("Args", (), {"run": run, "root": root, "commit": None, "no_model": False})()
+        facts = datasheet.DESIGN_FACTS
+        try:
+            datasheet.DESIGN_FACTS = []
+            return datasheet.gather(args)
+        finally:
+            datasheet.DESIGN_FACTS = facts
+
+    def test_diagram_without_the_mode_pins(self):
+        with self.assertRaises(DataError):
+            self.gather(diagram="RFIN ─ M1 ─ RFOUT\nVDD VSS IBIAS\n")
+
+    def test_mode_row_mismatch(self):
+        # a post.log figure that is not its row's value must stop the sheet, either way round
+        root, run = synthetic_project(self.d)
+        x = datasheet.Run(run, "lna")
+        specs = list(datasheet.own_rows(root, "lna").values())
+        datasheet.mode_figures(x, specs)
+        log = os.path.join(run, "lna", "spec", "wake", "ff_hot", "post.log")
+        with open(log) as stream:
+            text = stream.read()
+        for wrong in ("wake_dev_pct = 0.62\n", "wake_dev_pct = -0.51\n"):
+            with open(log, "w") as stream:
+                stream.write(text.replace("wake_dev_pct = 0.51\n", wrong))
+            with self.assertRaises(DataError):
+                datasheet.mode_figures(x, specs)
+
+    def test_picture_older_than_the_drawing(self):
+        root, run = synthetic_project(self.d)
+        with open(os.path.join(root, "layout", "lna_core.py"), "w") as stream:
+            stream.write("drawing with the mode pins\n")
+        git_commit(root, "layout/lna_core.py")
+        drawn = datasheet.git(root, "rev-parse", "--short=7", "HEAD").strip()
+        context = self.gather_from(root, run)
+        self.assertEqual(context["redrawn"], [drawn])
+        self.assertIn(f"The drawing has changed since, in {drawn}, so the picture is older", datasheet.write_sheet(context))
+
+    def test_settle_not_the_larger(self):
+        # gs_settle_ns must be the larger of the two edges' figures
+        root, run = synthetic_project(self.d)
+        log = os.path.join(run, "lna", "spec", "gs_settle", "ss_hot", "post.log")
+        with open(log) as stream:
+            text = stream.read()
+        with open(log, "w") as stream:
+            stream.write(text.replace("settle_to_hg_ns = 33.1\n", "settle_to_hg_ns = 30.1\n"))
+        with self.assertRaises(DataError):
+            datasheet.mode_figures(datasheet.Run(run, "lna"), list(datasheet.own_rows(root, "lna").values()))
+
+    def test_row_without_its_value(self):
+        root, run = synthetic_project(self.d)
+        path = os.path.join(run, "lna", "spec", "values.csv")
+        with open(path) as stream:
+            lines = [line for line in stream if not line.startswith("p1db_lg,ff_hot,")]
+        with open(path, "w") as stream:
+            stream.writelines(lines)
+        with self.assertRaises(DataError):
+            datasheet.mode_figures(datasheet.Run(run, "lna"), list(datasheet.own_rows(root, "lna").values()))
+
+    def test_log_garbled_or_missing(self):
+        root, run = synthetic_project(self.d)
+        x, specs = datasheet.Run(run, "lna"), list(datasheet.own_rows(root, "lna").values())
+        log = os.path.join(run, "lna", "spec", "pd", "ff_cold", "post.log")
+        with open(log) as stream:
+            text = stream.read()
+        with open(log, "w") as stream:
+            stream.write(text.replace("en_pulldown_ua = 2.619", "en_pulldown_ua = 2.619uA"))
+        with self.assertRaises(DataError):
+            datasheet.mode_figures(x, specs)
+        os.remove(log)
+        with self.assertRaises(DataError):
+            datasheet.mode_figures(x, specs)
+
+
+def write_sp(path, s21):
+    """A modes_sp sweep with S11 0.1j, S12 0.01, S22 -0.3 and S21 given as a function of f."""
+    columns = {}
+    for key, z in (("s_1_1", 0.1j), ("s_2_1", None), ("s_1_2", 0.01), ("s_2_2", -0.3)):
+        values = [complex(s21(f) if z is None else z) for f in SWEEP]
+        columns[f"real({key})"] = [v.real for v in values]
+        columns[f"imag({key})"] = [v.imag for v in values]
+    write_columns(path, "frequency", columns)
+
+
+class Modes(Scratch):
+    def test_curves(self):
+        # |S21| 4 in high gain; 1 in low gain up to 8 GHz, 0.5 above: a step of 12.04 dB at 6 GHz
+        # that grows by 6.02 dB above 8 GHz, and a low-gain S21 of 0 dB at 6 GHz
+        write_sp(os.path.join(self.d, "sp_hg.txt"), lambda f: 4.0)
+        write_sp(os.path.join(self.d, "sp_lg.txt"), lambda f: -1.0 if f <= 8e9 else -0.5)
+        curves, figures = datasheet.modes_curves(self.d)
+        self.assertAlmostEqual(figures["step_6g_db"], 20 * math.log10(4), places=6)
+        self.assertAlmostEqual(figures["step_flat_db"], 20 * math.log10(2), places=6)
+        self.assertAlmostEqual(figures["lg_s21_6g_db"], 0.0, places=9)
+        self.assertAlmostEqual(curves["hg"][10], 20 * math.log10(4), places=6)
+        self.assertAlmostEqual(curves["lg"][SWEEP.index(9e9)], -20 * math.log10(2), places=6)
+        self.assertEqual(curves["f"][0], 0.05e9)
+
+    def test_curves_missing(self):
+        write_sp(os.path.join(self.d, "sp_hg.txt"), lambda f: 4.0)
+        with self.assertRaises(MeasureError):
+            datasheet.modes_curves(self.d)
+
+    def test_curves_garbled(self):
+        write_sp(os.path.join(self.d, "sp_hg.txt"), lambda f: 4.0)
+        write_sp(os.path.join(self.d, "sp_lg.txt"), lambda f: 1.0)
+        path = os.path.join(self.d, "sp_lg.txt")
+        with open(path) as stream:
+            lines = stream.readlines()
+        lines[5] = lines[5].replace("e+00", "e+0O", 1)
+        with open(path, "w") as stream:
+            stream.writelines(lines)
+        with self.assertRaises(MeasureError):
+            datasheet.modes_curves(self.d)
+
+    def test_curves_without_header(self):
+        # the files are written with wr_vecnames; a file without its header line must stop
+        write(os.path.join(self.d, "sp_hg.txt"), [[f] + [0.5] * 8 for f in SWEEP])
+        write_sp(os.path.join(self.d, "sp_lg.txt"), lambda f: 1.0)
+        with self.assertRaises(MeasureError):
+            datasheet.modes_curves(self.d)
+
+    def test_bench_corners(self):
+        specs = [{"name": "gs_settle", "figure": "gs_settle.gs_settle_ns", "corners": ["ff_cold", "tt"]},
+                 {"name": "pd_current_tt", "figure": "pd.pd_current_ua", "corners": ["tt"]},
+                 {"name": "pd_current", "figure": "pd.pd_current_ua"}]
+        self.assertEqual(datasheet.bench_corners(specs, "gs_settle"), ["tt", "ff_cold"])
+        self.assertEqual(datasheet.bench_corners(specs, "pd"), datasheet.CORNERS)
+        self.assertEqual(datasheet.bench_corners(specs[:2], "pd"), ["tt"])
+        self.assertEqual(datasheet.bench_corners(specs, "wake"), datasheet.CORNERS)
+
+    def test_spread_both_orders(self):
+        values = {"tt": 2.3, "ss_hot": 1.4, "ff_hot": None, "ff_cold": 3.7, "ff_cold_low": 3.1}
+        self.assertEqual(datasheet.spread(values), (1.4, "ss_hot", 3.7, "ff_cold"))
+        self.assertEqual(datasheet.spread(dict(reversed(list(values.items())))), (1.4, "ss_hot", 3.7, "ff_cold"))
+        with self.assertRaises(DataError):
+            datasheet.spread({"tt": None})
+
+    def test_diagram(self):
+        ports = ["RFIN", "RFOUT", "VDD", "VSS", "IBIAS", "GS", "EN"]
+        datasheet.check_diagram(DIAGRAM, ports)
+        # VDDEN and GSB hold the letters but are not the pins
+        with self.assertRaises(DataError):
+            datasheet.check_diagram("RFIN RFOUT VDD VSS IBIAS VDDEN GSB", ports)
+
+    def test_limit_and_status(self):
+        specs = {"pd_current_tt": {"name": "pd_current_tt", "figure": "pd.pd_current_ua", "max": 10, "corners": ["tt"]},
+                 "pd_current": {"name": "pd_current", "figure": "pd.pd_current_ua", "max": 50},
+                 "gs_settle": {"name": "gs_settle", "figure": "gs_settle.gs_settle_ns", "max": 50,
+                               "corners": ["tt", "ss_hot", "ff_hot", "ff_cold"]}}
+        self.assertEqual(datasheet.mode_limit(["pd_current_tt", "pd_current"], specs, datasheet.CORNERS),
+                         "<= 10 (tt), <= 50")
+        self.assertEqual(datasheet.mode_limit(["gs_settle"], specs, ["tt", "ss_hot", "ff_hot", "ff_cold"]), "<= 50")
+        self.assertEqual(datasheet.mode_limit([], specs, datasheet.CORNERS), "-")
+
+        class Ran:
+            def status(self, row):
+                return {"pd_current_tt": "met", "pd_current": "missed, pending"}[row]
+
+        self.assertEqual(datasheet.mode_status(Ran(), ["pd_current_tt", "pd_current"]),
+                         "met (pd_current_tt), missed, pending (pd_current)")
+        self.assertEqual(datasheet.mode_status(Ran(), ["pd_current_tt"]), "met")
+        self.assertEqual(datasheet.mode_status(Ran(), []), "no row")
+
+    def test_number(self):
+        self.assertEqual(datasheet.number(0.0128062, "uA"), "0.013")
+        self.assertEqual(datasheet.number(-0.028416, "uA"), "-0.028")
+        self.assertEqual(datasheet.number(1.93, "", "k_lg"), "1.9")
+        self.assertEqual(datasheet.number(0.9871, "", "delta_lg"), "0.987")
