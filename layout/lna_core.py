@@ -40,6 +40,16 @@ PD_COLUMNS = [("XMSN", 0.5, "XMPU", 2.0), ("XMCP", 0.5, "XMSP", 0.5), ("XMI1N", 
               ("XMI2N", 1.0, "XMI2P", 2.0)]
 XMEN_W, XMEN_L = 0.15, 10.0
 CLAMP_W = 1.0
+# lna_step: the gain step's dump units, switches, replica feed and logic
+DUMP_UNITS = 17
+VG1_DISTANCE = (2, 5, 8)
+XSW_W, XSW_L, XSW_NG, XSW_PARTS = 800, 0.13, 160, 4
+RX_W, RX_L = 4.5, 2.0
+RT_W, RT_L = 20.0, 1.0
+STEP_CAP = 58.0
+FEED_COUNT, FEED_W, FEED_L, FEED_NG = 4, 150, 1.0, 30
+RB1_W, RB1_L = 0.5, 2.2
+RBS_W, RBS_L = 2.0, 4.28
 
 UM = 1000
 LAYERS = {
@@ -233,8 +243,26 @@ RD1_X, RD1_Y = 243, 10.0
 RD2_X, RD2_Y = 357, 9.5
 RB2_X, RB2_Y = 375.5, 20.5
 VB2_Y, NB2I_Y = 48, 51
-VG1_Y, VSS_LEFT_Y, VDDF_Y = 96, 120, 161
+VSS_LEFT_Y, VDDF_Y = 120, 161
 GS_PORT = (230, 0, 234, 4)
+
+# gain step beside the common-gate stage: caps C_G (VG1), C_L (VGL) and C_T (VDDL) left of C_B,
+# XSW and R_X in the band under them, VDDF down a column beside R_D1
+CG_X, CL_X, CG_Y = 190, 130.2, (36, 98)
+SRC1_TAP = (260.4, 262.4)
+VGL_STACK = (251.5, 254.5, 12.9, 14.4)
+VGL_BAND = (183, 16, 254.5, 23.4)
+VG1_RUN, VG1_RISE = (25.5, 27.5), (236, 241)
+VDDF_COLUMN = (238, 242)
+XSW_X, XSW_Y, XSW_ROW = 183.0, 1.2, 7.0
+RX_X, RX_Y = 175, 10.5
+VDDL_BAND = (121, 1.4, 174, 13.0)
+VDDL_COLUMN = (121, 128.5)
+RT_X, RT_Y = 100, 126
+GS_COLUMN, GS_JOG_Y, GS_UP_X = (231, 233), 170, 222
+VG1_FEED_Y, VG1_FEED_X = 167, 216
+VGH_FEED_X = (306.3, 308.5)
+VGL_DOWN_X, SWG_DOWN_X = 190.5, 181
 
 # interface
 STUB_Y1, STUB_Y2 = 165, 175
@@ -280,10 +308,13 @@ def draw_rf(lay):
         lay.box("TopMetal1", x, 0, x + PAD, PAD)
         lay.stack(x + (PAD - width) / 2, 5.8, x + (PAD + width) / 2, 7.8, lower, "TopMetal1")
 
-    # M1 row: dummy, 10 units, replica XMR, 10 units, dummy
+    # M1 row: dummy, 10 units, replica XMR, 10 units, dummy; the always-on units on VG1 at
+    # VG1_DISTANCE from the replica on both sides, the others on VGH
     row = [lay.mos("nmos", ROW1_X + i * ROW_PITCH, ROW1_Y, M1_W, M1_L, M1_NG) for i in range(M1_UNITS + 3)]
-    replica = row[len(row) // 2]
+    mid = len(row) // 2
+    replica = row[mid]
     units = [d for d in row[1:-1] if d is not replica]
+    always_on = [row[mid + s * k] for k in VG1_DISTANCE for s in (-1, 1)]
     y0 = ROW1_Y
     top = replica["activ"][3]
     row_x1, row_x2 = row[0]["activ"][0], row[-1]["activ"][2]
@@ -300,27 +331,56 @@ def draw_rf(lay):
     ring1 = (row_x1 - 3, rr_y - 1.6, row_x2 + 3, r1_y + R1R_L + 2.1)
     ring(*ring1)
 
-    # sources low, drains in the middle, gates on top, each on its own level
+    # sources low, drains in the middle, gates on top, VGH and VG1 each on its own level
+    vgh_y, vg1_y = (top + 0.8, top + 1.1), (top + 1.5, top + 1.8)
     for d in units:
         for s in d["strips"][0::2]:
             strip_vias(s, y0 + 0.05, y0 + 0.45)
             lay.box("Metal2", centre(s) - 0.145, y0 - 0.1, centre(s) + 0.145, y0 + 0.1)
         for s in d["strips"][1::2]:
             strip_vias(s, y0 + 1.0, y0 + 1.5, upper=2)
-        lay.box("Metal1", d["gate"][0], d["gate"][1], d["gate"][2], top + 1.1)
-        lay.vias(0, d["gate"][0], top + 0.8, d["gate"][2], top + 1.1)
+        level = vg1_y if d in always_on else vgh_y
+        lay.box("Metal1", d["gate"][0], d["gate"][1], d["gate"][2], level[1])
+        lay.vias(0, d["gate"][0], level[0], d["gate"][2], level[1])
 
     # dummies: every terminal on the ring
     for d in (row[0], row[-1]):
         lay.box("Metal1", d["strips"][0][0], ring1[1], d["strips"][-1][2], d["gate"][3])
 
-    # SRC1 strap and pad
-    s1 = units[0]["strips"][0][0] - 0.065
+    # dump row under the SRC1 strap, out of XRR's way: SRC1 on the inner strips, VDDL on the
+    # outer ones, gates below on VGL
+    dump_y = y0 - 5.1
+    slots = [k for k in range(1, len(row) - 1) if abs(k - mid) > 1]
+    dump_slots = slots[:DUMP_UNITS]
+    dumps = [lay.mos("nmos", ROW1_X + k * ROW_PITCH, dump_y, M1_W, M1_L, M1_NG, below=True) for k in dump_slots]
+    spare = [lay.mos("nmos", ROW1_X + k * ROW_PITCH, dump_y, M1_W, M1_L, M1_NG, below=True)
+             for k in range(len(row)) if k not in dump_slots and abs(k - mid) > 1]
+    vgl_y = (dump_y - 1.1, dump_y - 0.7)
+    vddl_y = (dump_y + 0.3, dump_y + 1.0)
+    for d in dumps:
+        s = d["strips"][1]
+        lay.strip_via(centre(s), dump_y + 1.5, dump_y + 1.95)
+        lay.box("Metal2", centre(s) - 0.145, dump_y + 1.5, centre(s) + 0.145, y0 - 2.45)
+        for s in d["strips"][0::2]:
+            strip_vias(s, vddl_y[0] + 0.05, vddl_y[1] - 0.05, upper=2)
+        lay.box("Metal1", d["gate"][0], vgl_y[0], d["gate"][2], d["gate"][3])
+        lay.vias(0, d["gate"][0], vgl_y[0], d["gate"][2], vgl_y[1])
+    for d in spare:
+        if not any(d["activ"][0] == e["activ"][0] for e in (row[0], row[-1])):
+            lay.box("Metal1", d["strips"][0][0], ring1[1], d["strips"][-1][2], d["activ"][3])
+
+    # VGL and VDDL leave the ring on its left side
+    lay.box("Metal2", row_x1 + 0.12, vgl_y[0], dumps[-1]["gate"][2], vgl_y[1])
+    lay.vias(1, row_x1 + 0.12, vgl_y[0], row_x1 + 0.82, vgl_y[1])
+    lay.box("Metal3", VGL_STACK[0], vgl_y[0], row_x1 + 0.82, vgl_y[1])
+    lay.box("Metal3", RD1_X + 2, vddl_y[0], dumps[-1]["strips"][-1][2] + 0.065, vddl_y[1])
+
+    # SRC1 strap, shared by both rows, and its tap at the ring's left end down to the pad
     s2 = units[-1]["strips"][-1][2] + 0.065
-    lay.box("Metal2", s1, y0 - 2.5, s2, y0)
-    lay.box("Metal2", SRC1_X + 6.7, 5.8, SRC1_X + 9.7, y0 - 2.5)
-    lay.box("Metal2", SRC1_X + 2.5, 5.8, SRC1_X + 9.7, 7.8)
-    coil_pad(SRC1_X, "Metal2", 3.0)
+    lay.box("Metal2", SRC1_TAP[0], y0 - 2.5, s2, y0)
+    lay.box("Metal2", SRC1_TAP[0], 5.8, SRC1_TAP[1], y0 - 2.5)
+    lay.box("TopMetal1", SRC1_X, 0, SRC1_X + PAD, PAD)
+    lay.stack(SRC1_TAP[0], 5.8, SRC1_TAP[1], 7.8, "Metal2", "TopMetal1")
 
     # D1 bus on Metal3, up at its right end and over to C_c1 on TopMetal1
     d1 = centre(units[0]["strips"][1]) - 0.145
@@ -332,19 +392,31 @@ def draw_rf(lay):
     lay.box("TopMetal1", D1_X, 0, D1_X + PAD, PAD)
     lay.box("TopMetal1", D1_X + 3, 0, D1_X + 5, CC1_Y + 1)
 
-    # VG1 gate bus in two halves, joined over the replica on Metal3
+    # gate buses in two halves, joined over the replica on Metal3
     left, right = units[:M1_UNITS // 2], units[M1_UNITS // 2:]
-    vg1_x = row_x1 - 1.68
-    lay.box("Metal2", vg1_x, top + 0.8, left[-1]["gate"][2], top + 1.1)
-    lay.box("Metal2", right[0]["gate"][0], top + 0.8, right[-1]["gate"][2], top + 1.1)
-    for x in (left[-1]["gate"][2] - 0.4, right[0]["gate"][0]):
-        lay.vias(1, x, top + 0.8, x + 0.4, top + 1.1)
-    lay.box("Metal3", left[-1]["gate"][2] - 0.4, top + 0.8, right[0]["gate"][0] + 0.4, top + 1.1)
+    vgh_x = row_x1 - 1.68
+    lay.box("Metal2", vgh_x, vgh_y[0], left[-1]["gate"][2], vgh_y[1])
+    lay.box("Metal2", right[0]["gate"][0], vgh_y[0], right[-1]["gate"][2], vgh_y[1])
+    vg1_x = vgh_x + 0.85
+    lay.box("Metal2", vg1_x, vg1_y[0], left[-1]["gate"][2], vg1_y[1])
+    lay.box("Metal2", right[0]["gate"][0], vg1_y[0], max(d["gate"][2] for d in always_on), vg1_y[1])
+    for y1, y2 in (vgh_y, vg1_y):
+        for x in (left[-1]["gate"][2] - 0.4, right[0]["gate"][0]):
+            lay.vias(1, x, y1, x + 0.4, y2)
+        lay.box("Metal3", left[-1]["gate"][2] - 0.4, y1, right[0]["gate"][0] + 0.4, y2)
 
-    # VG1 up to the C_B plates
-    lay.box("Metal2", vg1_x, top + 0.8, vg1_x + 0.6, ring1[3] + 2.7)
-    lay.stack(vg1_x - 0.4, ring1[3] + 0.7, vg1_x + 1.6, ring1[3] + 2.7, "Metal2", "TopMetal1")
-    lay.box("TopMetal1", vg1_x - 0.4, ring1[3] + 0.7, vg1_x + 1.6, CB1_Y + 1.5)
+    # VGH up to the C_B plates
+    lay.box("Metal2", vgh_x, vgh_y[0], vgh_x + 0.6, ring1[3] + 2.7)
+    lay.stack(vgh_x - 0.4, ring1[3] + 0.7, vgh_x + 1.6, ring1[3] + 2.7, "Metal2", "TopMetal1")
+    lay.box("TopMetal1", vgh_x - 0.4, ring1[3] + 0.7, vgh_x + 1.6, CB1_Y + 1.5)
+
+    # VG1 out of the ring on Metal4, up into C_G1 left of C_B
+    lay.vias(1, vg1_x, vg1_y[0], vg1_x + 0.7, vg1_y[1])
+    lay.box("Metal3", vg1_x, vg1_y[0], vg1_x + 0.7, VG1_RUN[1])
+    lay.vias(2, vg1_x, VG1_RUN[0], vg1_x + 0.7, VG1_RUN[1])
+    lay.box("Metal4", VG1_RISE[0], VG1_RUN[0], vg1_x + 0.7, VG1_RUN[1])
+    lay.stack(VG1_RISE[0], VG1_RUN[0], VG1_RISE[1], VG1_RUN[1], "Metal4", "TopMetal1")
+    lay.box("TopMetal1", VG1_RISE[0], VG1_RUN[0], VG1_RISE[1], CG_Y[0] + 1.5)
 
     # replica: source down to XRR, gate and drain up to XR1R
     for s in replica["strips"][0::2]:
@@ -364,15 +436,13 @@ def draw_rf(lay):
     lay.stack(NG1I_X - 1, top + 2.2, NG1I_X + 1, top + 3.2, "Metal3", "Metal4")
     lay.box("Metal3", NG1I_X - 1, top + 2.2, NG1I_X + 1, STUB_Y2)
 
-    # C_B1, C_B2 above the row: top plates on VG1, bottom plates on VSS
+    # C_B1, C_B2 above the row: top plates on VGH, bottom plates on VSS
+    # VGH, not VG1, takes the shortest path, because its 14 units carry most of the signal in
+    # high gain.
     cmim(CB_X, CB1_Y, CB)
     cmim(CB_X, CB2_Y, CB)
     lay.box("Metal5", CB_X - 0.6, CB1_Y + CB, CB_X + 13, CB2_Y)
     lay.box("TopMetal1", CB_X + 15, CB1_Y + CB - 1, CB_X + 45, CB2_Y + 1)
-    lay.box("Metal3", VG1_X - 1, VG1_Y - 0.8, VG1_X + 1, STUB_Y2)
-    lay.stack(VG1_X - 1, VG1_Y - 0.8, VG1_X + 1, VG1_Y + 0.8, "Metal3", "Metal4")
-    lay.box("Metal4", VG1_X - 1, VG1_Y - 0.8, CB_X + 35, VG1_Y + 0.8)
-    lay.stack(CB_X + 25, VG1_Y - 0.8, CB_X + 35, VG1_Y + 0.8, "Metal4", "TopMetal1")
 
     # VSS: left stub to the cap plates, ring top to C_B1
     lay.box("Metal3", VSS_LEFT_X - 4, VSS_LEFT_Y - 4, VSS_LEFT_X + 4, STUB_Y2)
@@ -397,22 +467,28 @@ def draw_rf(lay):
     lay.box("Metal1", ring1[0] - 6, rs_high[1], ring1[0], CB1_Y)
     lay.stack(ring1[0] - 6, CB1_Y - 5, ring1[0], CB1_Y, "Metal1", "Metal5")
 
-    # R_D1, R_D2 with VDDF from above; D1T runs under the pads to R_D1 left of the ring
+    # R_D1 from VDDL, R_D2 from VDDF; D1T and D2T run under the pads to their coil pads
     lay.box("Metal3", VDDF_X - 4, VDDF_Y - 3, VDDF_X + 4, STUB_Y2)
     lay.stack(VDDF_X - 4, VDDF_Y - 3, VDDF_X + 4, VDDF_Y + 3, "Metal3", "Metal4")
     lay.box("Metal4", VDDF_X - 4, VDDF_Y - 3, RD2_X + RD2_W - 1, VDDF_Y + 3)
     for x, y, w, l, pad in ((RD1_X, RD1_Y, RD1_W, RD1_L, D1T_X), (RD2_X, RD2_Y, RD2_W, RD2_L, D2T_X)):
         low, high = rppd(x, y, w, l)
-        mid = x + w / 2
-        lay.stack(mid - 1, low[1], mid + 1, low[3], "Metal1", "Metal4")
-        lay.box("Metal4", mid - 1, 1.0, mid + 1, low[3])
-        lay.box("Metal4", min(mid, pad + 4) - 1, 1.0, max(mid, pad + 4) + 1, 3.0)
+        mid_x = x + w / 2
+        lay.stack(mid_x - 1, low[1], mid_x + 1, low[3], "Metal1", "Metal4")
+        lay.box("Metal4", mid_x - 1, 1.0, mid_x + 1, low[3])
+        lay.box("Metal4", min(mid_x, pad + 4) - 1, 1.0, max(mid_x, pad + 4) + 1, 3.0)
         lay.box("Metal4", pad + 3, 1.0, pad + 5, 7.8)
         coil_pad(pad, "Metal4", 2.0)
         lay.box("Metal1", high[0], high[1], high[2], high[3] + 1.6)
+        if x == RD1_X:
+            lay.stack(x + 2, high[1], x + w - 2, high[3] + 1.6, "Metal1", "Metal4")
+            lay.box("Metal3", x + 2, vddl_y[0], x + w - 2, high[3] + 1.6)
+            continue
         lay.stack(x + 2, high[1], x + w - 2, high[3] + 1.6, "Metal1", "Metal3")
         lay.box("Metal3", x + 2, high[1], x + w - 2, VDDF_Y + 3)
         lay.stack(x + 2, VDDF_Y - 3, x + w - 2, VDDF_Y + 3, "Metal3", "Metal4")
+
+    draw_step_rf(lay)
 
     # M2 row: 7 units and the copy XM2R beside them
     row2 = [lay.mos("nmos", ROW2_X + i * ROW_PITCH, ROW2_Y, M2_W, M2_L, M2_NG) for i in range(M2_UNITS)]
@@ -500,6 +576,139 @@ def draw_rf(lay):
 
     # GS pin beside the common-gate row
     lay.box("Metal3", GS_PORT[0], GS_PORT[1], GS_PORT[2], GS_PORT[3] + 2)
+
+
+def centre(strip):
+    return (strip[0] + strip[2]) / 2
+
+
+def draw_step_rf(lay):
+    caps = {}
+    for name, x, y in (("CG1", CG_X, CG_Y[0]), ("CG2", CG_X, CG_Y[1]), ("CL", CL_X, CG_Y[0]),
+                       ("CT", CL_X, CG_Y[1])):
+        lay.pcell("cmim", x, y, w=f"{STEP_CAP:g}u", l=f"{STEP_CAP:g}u")
+        caps[name] = (x, y, x + STEP_CAP, y + STEP_CAP)
+
+    # bottom plates on VSS, joined to C_B's; C_T's stays apart on VTB
+    for y in CG_Y:
+        lay.box("Metal5", CG_X + STEP_CAP, y - 0.6, CB_X, y + STEP_CAP + 0.6)
+    lay.box("Metal5", CG_X - 0.6, CG_Y[0] + STEP_CAP, CG_X + STEP_CAP + 0.6, CG_Y[1])
+    lay.box("Metal5", CL_X + STEP_CAP, CG_Y[0] - 0.6, CG_X, CG_Y[0] + STEP_CAP + 0.6)
+
+    # VG1: C_G plates joined, fed from the VG1 stub along Metal4 and down onto C_G2
+    lay.box("TopMetal1", CG_X + 5, CG_Y[0] + STEP_CAP - 1, CG_X + 53, CG_Y[1] + 1)
+    lay.stack(VG1_X - 1, VG1_FEED_Y - 1, VG1_X + 1, VG1_FEED_Y + 1, "Metal3", "Metal4")
+    lay.box("Metal4", VG1_X - 1, VG1_FEED_Y - 1, VG1_FEED_X + 2, VG1_FEED_Y + 1)
+    lay.stack(VG1_FEED_X - 2, VG1_FEED_Y - 1.5, VG1_FEED_X + 2, STUB_Y2 - 5, "Metal4", "TopMetal1")
+    lay.box("TopMetal1", VG1_FEED_X - 2, CG_Y[1] + STEP_CAP - 1, VG1_FEED_X + 2, STUB_Y2 - 5)
+
+    # VGH: fed from region C onto C_B2's top edge
+    lay.box("TopMetal1", VGH_FEED_X[0] - 4.3, CB2_Y + CB - 6, VGH_FEED_X[1], STUB_Y2 - 5)
+    lay.stack(VGH_FEED_X[0], STUB_Y1, VGH_FEED_X[1], STUB_Y2 - 5, "Metal3", "TopMetal1")
+    lay.box("Metal3", VGH_FEED_X[0], STUB_Y1, VGH_FEED_X[1], STUB_Y2)
+
+    # VGL: from the dump row's bar up to TopMetal1, west under C_G and up into C_L; fed from
+    # region C through the gap between C_L and C_T
+    x1, x2, y1, y2 = VGL_STACK
+    lay.stack(x1, y1, x2, y2, "Metal3", "TopMetal1")
+    lay.box("TopMetal1", x1, y1, x2, VGL_BAND[3])
+    lay.box("TopMetal1", *VGL_BAND)
+    lay.box("TopMetal1", VGL_BAND[0], VGL_BAND[1], CL_X + STEP_CAP, CG_Y[0] + 1.5)
+    gap = CG_Y[0] + STEP_CAP
+    lay.box("Metal3", VGL_DOWN_X - 0.3, gap + 1.2, VGL_DOWN_X + 0.3, STUB_Y2)
+    lay.box("Metal3", CL_X + STEP_CAP - 4.2, gap + 1.2, VGL_DOWN_X + 0.3, gap + 1.8)
+    lay.stack(CL_X + STEP_CAP - 4.2, gap + 0.81, CL_X + STEP_CAP - 0.2, gap + 2.3, "Metal3", "TopMetal1")
+    lay.box("TopMetal1", CL_X + STEP_CAP - 4.2, gap - 1, CL_X + STEP_CAP - 0.2, gap + 2.3)
+
+    # VDDF down its column beside R_D1, then west to XSW's sources
+    x1, x2 = VDDF_COLUMN
+    lay.box("Metal3", x1, 4.4, x2, VDDF_Y + 3)
+    lay.stack(x1, VDDF_Y - 3, x2, VDDF_Y + 3, "Metal3", "Metal4")
+    lay.stack(x1, 4.4, x2, 10.0, "Metal3", "Metal4")
+
+    # XSW: four parts in two rows, sources in the middle on Metal3, drains on a Metal4 plate
+    parts, row_y = [], (XSW_Y, XSW_Y + XSW_ROW)
+    w = XSW_W / XSW_PARTS
+    x = XSW_X
+    for column in range(2):
+        for r, y in enumerate(row_y):
+            parts.append((r, lay.mos("pmos", x, y, w, XSW_L, XSW_NG // XSW_PARTS, below=(r == 0))))
+        x = parts[-1][1]["activ"][2] + 2.3
+    x_end = max(d["activ"][2] for r, d in parts)
+    bands = {0: {"D": (0.1, 1.6), "S": (3.3, 4.8)}, 1: {"S": (0.2, 1.7), "D": (3.4, 4.9)}}
+    for r, d in parts:
+        y = d["activ"][1]
+        bx1, bx2 = d["strips"][0][0] - 0.065, d["strips"][-1][2] + 0.065
+        for net, which in (("S", 0), ("D", 1)):
+            b1, b2 = y + bands[r][net][0], y + bands[r][net][1]
+            for strip in d["strips"][which::2]:
+                lay.strip_via(centre(strip), b1, b2)
+            lay.vias(1, bx1, b1, bx2, b2)
+            if net == "D":
+                lay.vias(2, bx1, b1, bx2, b2)
+
+        # gate out to a Metal2 line left of the part
+        g = d["gate"]
+        cy = (g[1] + g[3]) / 2
+        gx = d["activ"][0]
+        lay.box("Metal1", gx - 0.75, g[1], g[0], g[3])
+        lay.vias(0, gx - 0.75, cy - 0.2, gx - 0.35, cy + 0.2)
+        lay.box("Metal2", gx - 0.7, cy - 0.2, gx - 0.41, XSW_Y + XSW_ROW + 6.5)
+    source = (RX_X, XSW_Y + bands[0]["S"][0], x_end + 3.0, XSW_Y + XSW_ROW + bands[1]["S"][1])
+    lay.box("Metal3", *source)
+    drain = (VDDL_BAND[2] - 5, XSW_Y + bands[0]["D"][0], x_end + 0.3, XSW_Y + XSW_ROW + bands[1]["D"][1])
+    lay.box("Metal4", *drain)
+    lay.stack(x_end + 1.3, source[1], x_end + 3.0, source[3], "Metal3", "Metal4")
+    lay.box("Metal4", x_end + 1.3, source[1], VDDF_COLUMN[1], source[3])
+
+    # NWell on VDDF with ties at both ends and in the middle
+    lay.box("NWell", XSW_X - 2.2, 0.3, x_end + 1.5, XSW_Y + XSW_ROW + 6.0)
+    firsts = sorted({d["activ"][0] for r, d in parts})
+    for tx in [firsts[0] - 1.8, firsts[1] - 1.8, x_end + 0.5]:
+        lay.tie(tx, XSW_Y, tx + 0.6, XSW_Y + XSW_ROW + 5.0, well=True)
+        lay.stack(tx, source[1], tx + 0.6, source[3], "Metal1", "Metal3")
+
+    # SWG from region C onto the gate lines
+    swg_y = (XSW_Y + XSW_ROW + 6.1, XSW_Y + XSW_ROW + 6.5)
+    lay.box("Metal2", firsts[0] - 0.7, swg_y[0], firsts[1] - 0.41, swg_y[1])
+    lay.vias(1, firsts[0] - 0.7, swg_y[0], firsts[0] - 0.41, swg_y[1])
+    lay.box("Metal3", SWG_DOWN_X - 0.3, swg_y[0] - 0.1, firsts[0] - 0.41, swg_y[1] + 0.1)
+    lay.box("Metal3", SWG_DOWN_X - 0.3, swg_y[0] - 0.1, SWG_DOWN_X + 0.3, STUB_Y2)
+
+    # VDDL from the drain plate to R_D1's top and the dump row's bus
+    top = RD1_Y + RD1_L + 0.13
+    lay.box("Metal4", x_end - 3.0, drain[3], x_end + 0.3, top + 1.9)
+    lay.box("Metal4", x_end - 3.0, top, RD1_X + RD1_W - 2, top + 1.9)
+
+    # R_X beside XSW: VDDF at its lower head, VDDL at its upper one
+    cell, trans = lay.pcell("rppd", RX_X, RX_Y, w=f"{RX_W:g}u", l=f"{RX_L:g}u", b="0")
+    low, high = lay.shapes_of(cell, trans, "Metal1")
+    lay.stack(*low, "Metal1", "Metal3")
+    lay.box("Metal3", RX_X, source[3], RX_X + RX_W, low[3])
+    lay.stack(*high, "Metal1", "Metal4")
+
+    # VDDL on TopMetal1 to C_T's top plate
+    lay.stack(VDDL_BAND[2] - 5, drain[1], VDDL_BAND[2], drain[3], "Metal4", "TopMetal1")
+    lay.box("TopMetal1", VDDL_BAND[0], drain[1], VDDL_BAND[2], drain[3])
+    ct = caps["CT"]
+    lay.box("TopMetal1", VDDL_COLUMN[0], drain[1], VDDL_COLUMN[1], ct[1] + 12)
+    lay.box("TopMetal1", VDDL_COLUMN[0], ct[1] + 2, ct[0] + 1.5, ct[1] + 12)
+
+    # R_T from C_T's bottom plate to the VSS bus under the caps
+    cell, trans = lay.pcell("rppd", RT_X, RT_Y, w=f"{RT_W:g}u", l=f"{RT_L:g}u", b="0")
+    low, high = lay.shapes_of(cell, trans, "Metal1")
+    lay.stack(*low, "Metal1", "Metal4")
+    lay.box("Metal4", low[0], VSS_LEFT_Y + 3.5, low[2], low[3])
+    lay.stack(*high, "Metal1", "Metal5")
+    lay.box("Metal5", high[0], high[1], ct[0], high[3] + 1.0)
+
+    # GS from its pin up beside R_D1 and into region C
+    x1, x2 = GS_COLUMN
+    lay.box("Metal3", x1, GS_PORT[3], x2, GS_JOG_Y + 1)
+    lay.vias(1, x1, GS_JOG_Y, x2, GS_JOG_Y + 1)
+    lay.box("Metal2", GS_UP_X - 1, GS_JOG_Y, x2, GS_JOG_Y + 1)
+    lay.vias(1, GS_UP_X - 1, GS_JOG_Y, GS_UP_X + 1, GS_JOG_Y + 1)
+    lay.box("Metal3", GS_UP_X - 1, GS_JOG_Y, GS_UP_X + 1, STUB_Y2)
 
 
 # -------------------- region B (y 0 to 170, x 400 to 640): follower, sink and the M4 copy
@@ -1066,6 +1275,227 @@ def draw_supply(lay):
         lay.box("Metal3", x - 4, STUB_Y1, x + 4, DROP_Y + 8)
 
 
+# lna_step in region C: the replica feed XMPB under the mirror, then one block of an NMOS row
+# under a PMOS row with a channel of Metal3 tracks between them, and the 4-unit replica
+FEED_X, FEED_Y, FEED_PITCH = 258.4, 209.5, 7.8
+STEP_LINES = {"VGL": 206.45, "SWG": 207.05, "GS": 207.65, "EN": 208.25}
+LINE_UP_X = {"EN": 313.15, "GS": 313.75, "SWG": 314.35, "VGL": 314.95}
+NBI_LINE_Y = 209.1
+NPG_TAP_Y = 212.0
+BLOCK_X, BLOCK_RAIL, BLOCK_END = 312.5, 209.5, 378.5
+BLOCK_DEVICE_X, BLOCK_GAP = 319.5, 1.4
+BLOCK_NMOS_Y, BLOCK_PMOS_Y, BLOCK_VDD_Y = 210.8, 226.4, 232.1
+TRACKS = ["NBI", "VGH", "VGL", "SWG", "GS", "EN", "GSB", "ENB", "HGON", "HGONB", "LGON", "LGONB",
+          "HNX", "LNX"]
+TRACK_Y0, TRACK_PITCH = 217.15, 0.6
+# name, w, ng, net of the even strips, of the odd strips, gate
+STEP_NMOS = [("XSHN", 40, 8, "VGH", "NBI", "HGON"), ("XSLN", 40, 8, "VGL", "NBI", "LGON"),
+             ("XCLH", 4, 1, "VSS", "VGH", "HGONB"), ("XCLL", 4, 1, "VSS", "VGL", "LGONB"),
+             ("XSWN", 4, 1, "VSS", "SWG", "VGH"), ("XCLB", 2, 1, "VSS", "NBI", "ENB"),
+             ("XIGN", 1, 1, "VSS", "GSB", "GS"), ("XIEN", 1, 1, "VSS", "ENB", "EN"),
+             ("XHNN2", 2, 1, "VSS", "HNX", "GSB"), ("XHNN1", 2, 1, "HNX", "HGONB", "EN"),
+             ("XHIN", 1, 1, "VSS", "HGON", "HGONB"), ("XLNN2", 2, 1, "VSS", "LNX", "GS"),
+             ("XLNN1", 2, 1, "LNX", "LGONB", "EN"), ("XLIN", 1, 1, "VSS", "LGON", "LGONB")]
+STEP_PMOS = [("XSHP", 80, 16, "VGH", "NBI", "HGONB"), ("XSLP", 80, 16, "VGL", "NBI", "LGONB"),
+             ("XSWP", 4, 1, "VDD", "SWG", "HGON"), ("XIGP", 2, 1, "VDD", "GSB", "GS"),
+             ("XIEP", 2, 1, "VDD", "ENB", "EN"), ("XHNP1", 2, 1, "VDD", "HGONB", "EN"),
+             ("XHNP2", 2, 1, "VDD", "HGONB", "GSB"), ("XHIP", 2, 1, "VDD", "HGON", "HGONB"),
+             ("XLNP1", 2, 1, "VDD", "LGONB", "EN"), ("XLNP2", 2, 1, "VDD", "LGONB", "GS"),
+             ("XLIP", 2, 1, "VDD", "LGON", "LGONB")]
+REPLICA_X, REPLICA_PITCH = 365.0, 3.0
+REPLICA_RS_Y, REPLICA_Y, REPLICA_R1_Y = 211.1, 216.6, 219.9
+STEP_VDD = (313.0, 231.6, 318.8, 233.0)
+STEP_VSS = (330.0, 345.0)
+
+
+def track_y(net):
+    return TRACK_Y0 + TRACKS.index(net) * TRACK_PITCH
+
+
+def draw_feed(lay, npg_x):
+    # XMPB1-4 in four rows under the mirror, sourced from its VDD rail; they sit outside the
+    # mirror's interleave, which had no room for 120 more fingers
+    rows = [lay.mos("pmos", FEED_X, FEED_Y + i * FEED_PITCH, FEED_W, FEED_L, FEED_NG) for i in range(FEED_COUNT)]
+    tie_x = rows[0]["activ"][2] + 0.4
+    lay.tie(tie_x, FEED_Y, tie_x + 0.6, MIRROR_Y - 2.5, well=True)
+    lay.box("Metal1", tie_x + 0.02, MIRROR_Y - 2.6, tie_x + 0.58, MIRROR_Y - 1.0)
+    lay.box("NWell", FEED_X - 0.4, FEED_Y - 0.4, tie_x + 0.95, MIRROR_Y - 1.5)
+    for dev in rows[:-1]:
+        y = dev["activ"][3] + 1.2
+        lay.tie(FEED_X, y, tie_x, y + 0.6, well=True)
+        lay.box("Metal1", tie_x - 0.2, y + 0.02, tie_x + 0.2, y + 0.58)
+    nbi_x = tie_x + 1.1
+    for dev in rows:
+        y = dev["activ"][1]
+
+        # sources onto the tie, drains to the NBI column
+        bus = lay.sd_bus(dev, 0, y + 0.6)
+        lay.box("Metal2", bus[2], bus[1], tie_x + 0.55, bus[3])
+        lay.vias(0, tie_x + 0.05, bus[1] - 0.15, tie_x + 0.55, bus[3] + 0.15)
+        bus = lay.sd_bus(dev, 1, y + 4.4)
+        lay.box("Metal2", bus[2], bus[1], nbi_x + 0.5, bus[3])
+        lay.vias(1, nbi_x, bus[1] - 0.05, nbi_x + 0.5, bus[3] + 0.05)
+
+        # gate strap out to the NPG line at the left end
+        g = dev["gate"]
+        lay.box("Metal1", FEED_X - 0.9, g[1], g[0], g[3])
+    lay.box("Metal1", FEED_X - 0.9, NPG_TAP_Y - 0.2, FEED_X - 0.6, rows[-1]["gate"][3])
+    lay.vias(0, FEED_X - 0.9, NPG_TAP_Y - 0.2, FEED_X - 0.6, NPG_TAP_Y + 0.2)
+    lay.box("Metal2", npg_x - 0.2, NPG_TAP_Y - 0.2, FEED_X - 0.6, NPG_TAP_Y + 0.2)
+    lay.vias(1, npg_x - 0.2, NPG_TAP_Y - 0.2, npg_x + 0.2, NPG_TAP_Y + 0.2)
+
+    # NBI down the column and east to the block
+    top = rows[-1]["activ"][1] + 4.6
+    lay.box("Metal3", nbi_x, NBI_LINE_Y - 0.2, nbi_x + 0.5, top)
+    lay.vias(1, nbi_x, NBI_LINE_Y - 0.2, nbi_x + 0.5, NBI_LINE_Y + 0.2)
+    lay.box("Metal2", nbi_x, NBI_LINE_Y - 0.2, BLOCK_X - 0.6, NBI_LINE_Y + 0.2)
+
+
+def draw_step_block(lay):
+    ends = {}
+
+    def reach(net, x):
+        ends.setdefault(net, []).append(x)
+
+    def track_via(lower, x1, x2, net):
+        y = track_y(net)
+        lay.vias(lower, x1, y - 0.15, x2, y + 0.15)
+        reach(net, x1)
+        reach(net, x2)
+
+    # VSS rail under the NMOS row, VDD rail over the PMOS row
+    # The block's VDD has its own tap on the trunk, so that the logic shares no rail with the
+    # mirror.
+    lay.tie(BLOCK_X, BLOCK_RAIL, BLOCK_END, BLOCK_RAIL + 0.6)
+    x1, x2 = STEP_VSS
+    lay.box("Metal5", x1, VSS_BUS[3] - 1, x2, BLOCK_RAIL + 0.6)
+    lay.stack(x1, BLOCK_RAIL, x2, BLOCK_RAIL + 0.6, "Metal1", "Metal5")
+
+    # NMOS row: strips up to the tracks on Metal2, sources down to the rail
+    x = BLOCK_DEVICE_X
+    for name, w, ng, even, odd, gate_net in STEP_NMOS:
+        dev = lay.mos("nmos", x, BLOCK_NMOS_Y, w, SWITCH_L, ng)
+        top = dev["activ"][3]
+        for k, strip in enumerate(dev["strips"]):
+            net = even if k % 2 == 0 else odd
+            cx = centre(strip)
+            if net == "VSS":
+                lay.box("Metal1", strip[0], BLOCK_RAIL + 0.3, strip[2], BLOCK_NMOS_Y + 0.1)
+                continue
+            lay.strip_via(cx, top - 0.5, top - 0.1)
+            lay.box("Metal2", cx - 0.145, top - 0.5, cx + 0.145, track_y(net) + 0.15)
+            track_via(1, cx - 0.145, cx + 0.145, net)
+        g = dev["gate"]
+        cy = (g[1] + g[3]) / 2
+        gx = dev["activ"][0]
+        lay.box("Metal1", gx - 0.75, g[1], g[0], g[3])
+        lay.vias(0, gx - 0.75, cy - 0.2, gx - 0.35, cy + 0.2)
+        lay.box("Metal2", gx - 0.7, cy - 0.2, gx - 0.41, track_y(gate_net) + 0.15)
+        track_via(1, gx - 0.7, gx - 0.41, gate_net)
+        x = dev["activ"][2] + BLOCK_GAP
+
+    # PMOS row: strips down to the tracks on Metal4, sources up to the rail
+    x = BLOCK_DEVICE_X
+    for name, w, ng, even, odd, gate_net in STEP_PMOS:
+        dev = lay.mos("pmos", x, BLOCK_PMOS_Y, w, SWITCH_L, ng, below=True)
+        bottom, top = dev["activ"][1], dev["activ"][3]
+        for k, strip in enumerate(dev["strips"]):
+            net = even if k % 2 == 0 else odd
+            cx = centre(strip)
+            if net == "VDD":
+                lay.box("Metal1", strip[0], top - 0.1, strip[2], BLOCK_VDD_Y + 0.3)
+                continue
+            lay.strip_via(cx, bottom + 0.1, bottom + 0.65)
+            lay.vias(1, cx - 0.145, bottom + 0.1, cx + 0.145, bottom + 0.65)
+            lay.vias(2, cx - 0.145, bottom + 0.1, cx + 0.145, bottom + 0.65)
+            lay.box("Metal4", cx - 0.145, track_y(net) - 0.15, cx + 0.145, bottom + 0.65)
+            track_via(2, cx - 0.145, cx + 0.145, net)
+        g = dev["gate"]
+        cy = (g[1] + g[3]) / 2
+        gx = dev["activ"][0]
+        lay.box("Metal1", gx - 0.75, g[1], g[0], g[3])
+        for k in (0, 1, 2):
+            lay.vias(k, gx - 0.75, cy - 0.2, gx - 0.35, cy + 0.2)
+        lay.box("Metal4", gx - 0.7, track_y(gate_net) - 0.15, gx - 0.41, cy + 0.2)
+        track_via(2, gx - 0.7, gx - 0.41, gate_net)
+        x = dev["activ"][2] + BLOCK_GAP
+    pmos_end = x
+    lay.tie(BLOCK_DEVICE_X - 1.0, BLOCK_VDD_Y, pmos_end, BLOCK_VDD_Y + 0.6, well=True)
+    lay.box("NWell", BLOCK_DEVICE_X - 1.3, BLOCK_PMOS_Y - 0.9, pmos_end + 0.3, BLOCK_VDD_Y + 0.91)
+    lay.box("Metal1", STEP_VDD[0], BLOCK_VDD_Y, BLOCK_DEVICE_X, BLOCK_VDD_Y + 0.6)
+    lay.stack(*STEP_VDD, "Metal1", "TopMetal1")
+    lay.box("TopMetal1", VDD_TRUNK_X[0], STEP_VDD[1] - 5, STEP_VDD[2], VDD_TAP[1])
+
+    # replica: four units over their source resistors, under their drain resistors
+    units = []
+    for i in range(FEED_COUNT):
+        ux = REPLICA_X + i * REPLICA_PITCH
+        unit = lay.mos("nmos", ux, REPLICA_Y, M1_W, M1_L, M1_NG)
+        units.append(unit)
+        xd = centre(unit["strips"][1])
+        cell, trans = lay.pcell("rppd", xd - RBS_W / 2, REPLICA_RS_Y, w=f"{RBS_W:g}u", l=f"{RBS_L:g}u", b="0")
+        rs_low, rs_high = lay.shapes_of(cell, trans, "Metal1")
+        cell, trans = lay.pcell("rppd", xd - RB1_W / 2, REPLICA_R1_Y, w=f"{RB1_W:g}u", l=f"{RB1_L:g}u", b="0")
+        r1_low, r1_high = lay.shapes_of(cell, trans, "Metal1")
+        lay.box("Metal1", rs_low[0], BLOCK_RAIL + 0.3, rs_low[2], rs_low[3])
+        for strip in unit["strips"][0::2]:
+            lay.box("Metal1", strip[0], rs_high[1], strip[2], REPLICA_Y + 0.1)
+        g = unit["gate"]
+        lay.box("Metal1", g[0], g[1], g[2], r1_low[3])
+        lay.strip_via(xd, REPLICA_Y + 1.5, REPLICA_Y + 1.9)
+        lay.box("Metal2", xd - 0.145, REPLICA_Y + 1.5, xd + 0.145, r1_high[3])
+        lay.vias(0, xd - 0.145, r1_high[1] + 0.005, xd + 0.145, r1_high[3] - 0.005)
+    lay.box("Metal1", units[0]["strips"][0][0], rs_high[1], units[-1]["strips"][-1][2], rs_high[3])
+    lay.box("Metal2", centre(units[0]["strips"][1]) - 0.145, r1_high[1], centre(units[-1]["strips"][1]) + 0.145, r1_high[3])
+    g0, g1 = units[0]["gate"], units[-1]["gate"]
+    lay.box("Metal1", REPLICA_X - 2.0, g0[1], g1[2], g0[3])
+    tap = (REPLICA_X - 2.0, g0[1] - 0.15, REPLICA_X - 1.3, g0[3] + 0.15)
+    lay.stack(*tap, "Metal1", "Metal3")
+    lay.box("Metal3", tap[0], track_y("NBI") - 0.15, tap[2], tap[3])
+    reach("NBI", tap[2])
+
+    # lines from the west: VGL, SWG, GS and EN on Metal4 under the feed, NBI on Metal2, VGH
+    # out to its column on Metal4 over NB2I's
+    for net, x in LINE_UP_X.items():
+        y = STEP_LINES[net]
+        lay.box("Metal4", x - 0.15, y - 0.15, x + 0.15, track_y(net) + 0.15)
+        track_via(2, x - 0.15, x + 0.15, net)
+    y = track_y("NBI")
+    lay.box("Metal2", BLOCK_X - 0.9, NBI_LINE_Y - 0.2, BLOCK_X - 0.6, y + 0.15)
+    track_via(1, BLOCK_X - 0.9, BLOCK_X - 0.6, "NBI")
+    y = track_y("VGH")
+    lay.box("Metal4", VGH_FEED_X[0], y - 0.15, BLOCK_X + 0.1, y + 0.15)
+    track_via(2, BLOCK_X - 0.2, BLOCK_X + 0.1, "VGH")
+    lay.vias(2, VGH_FEED_X[0], y - 0.15, VGH_FEED_X[1], y + 0.15)
+    lay.box("Metal3", VGH_FEED_X[0], STUB_Y2, VGH_FEED_X[1], y + 0.15)
+
+    # tracks
+    for net, xs in ends.items():
+        y = track_y(net)
+        lay.box("Metal3", min(xs), y - 0.15, max(xs), y + 0.15)
+
+
+def draw_step(lay, npg_x):
+    draw_feed(lay, npg_x)
+    draw_step_block(lay)
+
+    # lines from region A and EN from the power-down's track
+    for net, x, x_end in (("VGL", VGL_DOWN_X, LINE_UP_X["VGL"]), ("SWG", SWG_DOWN_X, LINE_UP_X["SWG"])):
+        y = STEP_LINES[net]
+        lay.box("Metal3", x - 0.3, STUB_Y2, x + 0.3, y + 0.15)
+        lay.vias(2, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+        lay.box("Metal4", x - 0.3, y - 0.15, x_end + 0.15, y + 0.15)
+    y = STEP_LINES["GS"]
+    lay.box("Metal3", GS_UP_X - 1, STUB_Y2, GS_UP_X + 1, y + 0.15)
+    lay.vias(2, GS_UP_X - 1, y - 0.15, GS_UP_X + 1, y + 0.15)
+    lay.box("Metal4", GS_UP_X - 1, y - 0.15, LINE_UP_X["GS"] + 0.15, y + 0.15)
+    y = STEP_LINES["EN"]
+    en_x = PD_X - 1.3
+    lay.box("Metal3", en_x, EN_Y, en_x + 0.3, y + 0.15)
+    lay.vias(2, en_x, y - 0.15, en_x + 0.3, y + 0.15)
+    lay.box("Metal4", en_x, y - 0.15, LINE_UP_X["EN"] + 0.15, y + 0.15)
+
+
 def draw_bias(lay):
     # stubs and the VSS bus
     for net, x, w in STUBS:
@@ -1080,6 +1510,7 @@ def draw_bias(lay):
     npg_x = draw_mirror(lay)
     ngp_gate, ibias_end = draw_reference(lay, npg_x)
     draw_power_down(lay, npg_x, ngp_gate, ibias_end)
+    draw_step(lay, npg_x)
     draw_clamps(lay)
     draw_filters(lay)
     draw_supply(lay)
