@@ -253,7 +253,7 @@ SRC1_TAP = (260.4, 262.4)
 VGL_STACK = (251.5, 254.5, 12.9, 14.4)
 VGL_BAND = (183, 16, 254.5, 23.4)
 VG1_RUN, VG1_RISE = (25.5, 27.5), (236, 241)
-VDDF_COLUMN = (238, 242)
+VDDF_COLUMN = (236, 242)
 XSW_X, XSW_Y, XSW_ROW = 183.0, 1.2, 7.0
 RX_X, RX_Y = 175, 10.5
 VDDL_BAND = (121, 1.4, 174, 13.0)
@@ -677,7 +677,7 @@ def draw_step_rf(lay):
 
     # VDDL from the drain plate to R_D1's top and the dump row's bus
     top = RD1_Y + RD1_L + 0.13
-    lay.box("Metal4", x_end - 3.0, drain[3], x_end + 0.3, top + 1.9)
+    lay.box("Metal4", x_end - 3.0, source[3] + 0.4, VDDF_COLUMN[1] + 0.5, top + 1.9)
     lay.box("Metal4", x_end - 3.0, top, RD1_X + RD1_W - 2, top + 1.9)
 
     # R_X beside XSW: VDDF at its lower head, VDDL at its upper one
