@@ -20,7 +20,7 @@ vsw swctl 0 pwl(0 1 {t_off} 1 {t_off+100p} {1-en_open})
 sen ensrc en swctl 0 en_switch
 .model en_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 xdut p1 p2 vdd 0 ibias gs en lna
-* gear integration: the trapezoidal rule stalls on the gain step's line clamps at a GS edge
+* gear integration and 5 ns steps at most: the EN and GS edges switch 10 pF lines in a few hundred ps
 .option method=gear
 .control
 set num_threads=1
@@ -32,7 +32,7 @@ save v(vdd) vdd#branch v(ibias) v(ensrc) v(swctl) ven#branch
 foreach gs 0 1
   alterparam gs_on = $gs
   reset
-  tran 10n 7.1u 0 10n
+  tran 10n 7.1u 0 5n
   let isup = -vdd#branch
   let ien = -ven#branch
   let cmd = v(ensrc) * v(swctl)
@@ -44,7 +44,7 @@ end
 alterparam gs_on = 0
 alterparam en_open = 1
 reset
-tran 10n 7.1u 0 10n
+tran 10n 7.1u 0 5n
 let isup = -vdd#branch
 let ien = -ven#branch
 let cmd = v(ensrc) * v(swctl)

@@ -20,7 +20,7 @@ vsw swctl 0 pwl(0 1 {t_off} 1 {t_off+100p} {1-en_open})
 sen ensrc en swctl 0 en_switch
 .model en_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 xdut p1 p2 vdd 0 ibias gs en lna
-* gear integration: the trapezoidal rule stalls on the gain step's line clamps at a GS edge
+* gear integration and 5 ns steps at most: the EN and GS edges switch 10 pF lines in a few hundred ps
 .option method=gear
 .control
 set num_threads=1
@@ -43,7 +43,7 @@ foreach run 0 1 2
     alterparam en_open = 1
   end
   reset
-  tran 10n 7.1u 0 10n
+  tran 10n 7.1u 0 5n
   let cmd = v(ensrc) * v(swctl)
 
   * distance of each net from its rail
