@@ -116,7 +116,7 @@ DESIGN_FACTS = [
     ("ip/lna.sp", r"\.subckt lna RFIN RFOUT VDD VSS IBIAS GS EN", 1),
     ("ip/lna_cg.sp", r"XM1_\d+ D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 6),
     ("ip/lna_cg.sp", r"XM1_\d+ D1 VGH SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 14),
-    ("ip/lna_cg.sp", r"XMD_\d+ SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 17),
+    ("ip/lna_cg.sp", r"XMD_\d+ SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 16),
     ("ip/lna_cg.sp", r"XCIN RFIN IN_A cap_cmim w=32u l=32u", 1),
     ("ip/lna_cg.sp", r"XRS LS_B VSS VSS rppd w=40u l=0.5u b=0", 1),
     ("ip/lna_cg.sp", r"XRD1 VDDL D1T VSS rppd w=8u l=5.4u b=0", 1),
@@ -904,7 +904,7 @@ def modes_section(c):
     states = table(["EN", "GS", "Mode", "What runs"], [
         ["1", "0", "high gain", "every stage, with all 20 M1 units on VG1 and VGH and R_D1's supply VDDL tied "
          "to VDDF by XSW"],
-        ["1", "1", "low gain", "6 M1 units on VG1 and 17 dump units on VGL at the input, VDDL fed through R_X, "
+        ["1", "1", "low gain", "6 M1 units on VG1 and 16 dump units on VGL at the input, VDDL fed through R_X, "
          "the rest as in high gain"],
         ["0", "either", "power-down", "no stage current, every bias line clamped to VSS, IBIAS still sinking "
          "its reference"],
@@ -928,7 +928,7 @@ high gain with EN = 1.
 {states}
 
 The gain step steers the signal current of the common-gate stage. M1's 20 units share SRC1, 6 of
-them on VG1 and 14 on VGH. In low gain VGH is pulled to VSS, and 17 dump units on VGL take their
+them on VG1 and 14 on VGH. In low gain VGH is pulled to VSS, and 16 dump units on VGL take their
 place at SRC1. The dump units are common-gate devices too, so the input stays matched, but their
 drains go to VDDL, the bypassed supply of R_D1, and only the 6 units left on VG1 deliver signal
 current into D1. In high gain the switch XSW ties VDDL to VDDF. In low gain XSW is open and VDDL

@@ -30,7 +30,7 @@ XM1_18 D1 VGH SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1_19 D1 VGH SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1_20 D1 VGH SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
-* low-gain dump: 17 units on VGL, drains on VDDL
+* low-gain dump: 16 units on VGL, drains on VDDL
 * They hold SRC1's current and the input match while most of the signal bypasses D1.
 * SRC1 is on the inner diffusion (the model's drain), half the junction of the outer pair.
 XMD_01 SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
@@ -49,7 +49,6 @@ XMD_13 SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XMD_14 SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XMD_15 SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XMD_16 SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
-XMD_17 SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
 * R_s: 5 ohm; with L_s (6.55 nH, 24.7 ohm) SRC1 sits near 90 mV at tt
 XRS LS_B VSS VSS rppd w=40u l=0.5u b=0

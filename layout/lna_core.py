@@ -41,7 +41,7 @@ PD_COLUMNS = [("XMSN", 0.5, "XMPU", 2.0), ("XMCP", 0.5, "XMSP", 0.5), ("XMI1N", 
 XMEN_W, XMEN_L = 0.15, 10.0
 CLAMP_W = 1.0
 # lna_step: the gain step's dump units, switches, replica feed and logic
-DUMP_UNITS = 17
+DUMP_UNITS = 16
 VG1_DISTANCE = (2, 5, 8)
 XSW_W, XSW_L, XSW_NG, XSW_PARTS = 800, 0.13, 160, 4
 RX_W, RX_L = 4.5, 2.0
