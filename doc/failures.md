@@ -332,3 +332,20 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
 - Cause: the line clamps and transmission gates switch 10 pF lines in a few hundred ps while
   the deck steps at up to 10 ns, and the trapezoidal rule rings on the stiff node.
 - Fix: the mode transients (pd, pd_nodes, wake, startup, gs_settle) integrate with gear.
+- Seen again on the extracted core: pd stopped with 'timestep too small' about 30 ns after EN
+  fell at ff_hot (node RFOUT, 10 ns steps), and in the open-EN run at ff_cold (node IBIAS, 15 ns
+  after the switch opened, 5 ns steps). Cause of the second: the open pin fell through the EN
+  buffer's threshold on the pull-down's 2-4 uA with only gate capacitance on it, and the steps
+  stalled there; itl4 = 100, gmin and vntol did not move it. Fix: pd and pd_nodes step at 5 ns at
+  most, and EN carries a 100 fF pad capacitance (as RFIN and RFOUT carry 60 fF), which a real
+  open pin keeps. All five corners then ran (extracted, signoff sim of pd).
+
+## F26. The low-gain noise figure missed 15 dB at the hot corners
+- Seen (extracted, signoff sim of noise_lg): with 17 dump units NF in low gain reached 15.05 dB
+  at ss_hot and 15.23 dB at ff_hot, both at 10.6 GHz, against 15 dB.
+- Cause: the dump takes the signal current that the step removes, and every dump unit's
+  junction at SRC1 adds to the input's loss at the top of the band, so NF and the step trade.
+- Attempts, all on the extracted core at ff_hot: R_X 137 ohm (l = 2.1 um) in place of 131 ohm
+  gave 15.00 dB; 16 dump units gave 14.97 dB (ss_hot 14.83 dB) with a 10.43 dB step (ss_hot
+  10.54 dB). Kept: 16 units with R_X at 131 ohm. The margin is thin at both ends: about 0.03 dB
+  of NF and 0.4 dB of step.
