@@ -55,10 +55,15 @@ png: $(GDS)
 # every configuration in signoff/ (the .limits.toml files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, and the logs print in turn.
 signoff:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
-	@for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for c in $(CONFIGS); do signoff run $$c > build/logs/$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	rc=0; set -- $$pids; \
+	for c in $(CONFIGS); do wait $$1 || rc=1; shift; echo "---- signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
+	exit $$rc
 
 sim: core
 	signoff sim signoff/lna.toml function --corner tt

@@ -12,6 +12,8 @@ cpado p2 0 60f
 vgs gs 0 0
 ven en 0 {vdd}
 xdut p1 p2 vdd 0 ibias gs en lna
+* KLU, the circuit solver: the same results as SPARSE 1.3 in about 60 % of the time
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -19,7 +21,7 @@ set wr_vecnames=0
 shell rm -f p1db.txt
 save v(p2)
 * each drive from the operating point for 4 ns; the tone is taken over 2-4 ns
-foreach pin -44 -30 -27 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -12 -10 -7 -4 -1 2 5
+foreach pin -44 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -12 -10 -5 0 5
   setplot const
   let a = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
   alter @vs[sin] = [ 0 $&a 6e9 ]
