@@ -19,8 +19,6 @@ cpado p2 0 60f
 vgs gs 0 0
 ven en 0 pwl(0 0 5n 0 25n {vdd})
 xdut p1 p2 vdd 0 ibias gs en lna
-* KLU, the circuit solver: the same results as SPARSE 1.3 in about 60 % of the time
-.options klu
 .control
 set num_threads=1
 set wr_singlescale

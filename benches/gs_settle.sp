@@ -43,8 +43,6 @@ cpado p2 0 60f
 xdut p1 p2 vdd 0 ibias gs en lna
 * gear integration: the trapezoidal rule stalls on the gain step's line clamps at a GS edge
 .option method=gear
-* KLU, the circuit solver: the same results as SPARSE 1.3 in about 60 % of the time
-.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -28,8 +28,7 @@ setplot noise1
 wrdata noise.txt inoise_spectrum
 setplot const
 
-* compression sweep at 6 GHz, on KLU, the circuit solver, which ngspice's noise analysis cannot use
-option klu
+* compression sweep at 6 GHz
 save v(p2)
 shell rm -f p1db.txt
 foreach pin -44 -24 -22 -21 -20 -19 -18 -17 -16 -15 -12 -8 -4 0 5

@@ -12,8 +12,6 @@ cpado p2 0 60f
 vgs gs 0 {vdd}
 ven en 0 {vdd}
 xdut p1 p2 vdd 0 ibias gs en lna
-* KLU, the circuit solver: the same results as SPARSE 1.3 in about 60 % of the time
-.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,8 +24,6 @@ cpaden en 0 100f
 xdut p1 p2 vdd 0 ibias gs en lna
 * gear integration and 5 ns steps at most: the EN and GS edges switch 10 pF lines in a few hundred ps
 .option method=gear
-* KLU, the circuit solver: the same results as SPARSE 1.3 in about 60 % of the time
-.options klu
 .control
 set num_threads=1
 set wr_singlescale

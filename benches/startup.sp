@@ -29,8 +29,6 @@ xrf2c rf2 vddbc 0 rppd w=10u l=0.5u b=0
 xrf2d rf2 vddbc 0 rppd w=10u l=0.5u b=0
 * gear integration: the trapezoidal rule stalls on the gain step's line clamps at a GS edge
 .option method=gear
-* KLU, the circuit solver: the same results as SPARSE 1.3 in about 60 % of the time
-.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -30,7 +30,7 @@ all the headroom that is left at 1.14 V.
 
 Two 1.2 V CMOS inputs set the mode. GS = 1 steps the gain down by about 10 dB: M1's 20 units
 become 6 always-on units (A, on VG1) and 14 high-gain units (B, on VGH), and 16 dump units on
-VGL take B's place in low gain. The dump carries the same current at SRC1, so the input
+VGL take B's place in low gain. The dump carries about the same current at SRC1, so the input
 resistance and the T-match hold, but its signal goes to VDDL instead of D1, so the step is flat
 across the band and comes ahead of every stage that compresses. In low gain XSW opens and R_X
 drops what R_D1 no longer does, so D1 keeps its DC level and C_c1 does not kick G2. A replica of
