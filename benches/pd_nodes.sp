@@ -18,8 +18,8 @@ vgs gs 0 pwl(0 0 {t_low} 0 {t_low+100p} {gs_on*vdd})
 ven ensrc 0 pwl(0 0 5n 0 25n {vdd} {t_off} {vdd} {t_off+100p} {en_open*vdd})
 vsw swctl 0 pwl(0 1 {t_off} 1 {t_off+100p} {1-en_open})
 sen ensrc en swctl 0 en_switch
-* EN pad, which an open pin keeps
-cpaden en 0 100f
+* EN pad and its ESD, which an open pin keeps
+cpaden en 0 1p
 .model en_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 xdut p1 p2 vdd 0 ibias gs en lna
 * gear integration and 5 ns steps at most: the EN and GS edges switch 10 pF lines in a few hundred ps

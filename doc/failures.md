@@ -336,9 +336,13 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
   fell at ff_hot (node RFOUT, 10 ns steps), and in the open-EN run at ff_cold (node IBIAS, 15 ns
   after the switch opened, 5 ns steps). Cause of the second: the open pin fell through the EN
   buffer's threshold on the pull-down's 2-4 uA with only gate capacitance on it, and the steps
-  stalled there; itl4 = 100, gmin and vntol did not move it. Fix: pd and pd_nodes step at 5 ns at
-  most, and EN carries a 100 fF pad capacitance (as RFIN and RFOUT carry 60 fF), which a real
-  open pin keeps. All five corners then ran (extracted, signoff sim of pd).
+  stalled there; itl4 = 100, gmin and vntol did not move it. A 100 fF pad on EN mended the
+  extracted core, but the schematic then stalled the same way at ff_hot (node NG1I, 142 ns after
+  the switch opened) and ff_cold_low (IBIAS, 24 ns) in the CI run of commit 5099ab5. Fix: pd and
+  pd_nodes step at 5 ns at most, and EN carries a 1 pF pad capacitance, the bond pad and its
+  ESD, which a real open pin keeps. Then pd ran at all five corners on both netlists, and
+  pd_nodes on the schematic (signoff sim; reltol = 1e-4 or trtol = 1 also ran, at the cost of
+  smaller steps everywhere).
 
 ## F26. The low-gain noise figure missed 15 dB at the hot corners
 - Seen (extracted, signoff sim of noise_lg): with 17 dump units NF in low gain reached 15.05 dB
@@ -349,3 +353,21 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
   gave 15.00 dB; 16 dump units gave 14.97 dB (ss_hot 14.83 dB) with a 10.43 dB step (ss_hot
   10.54 dB). Kept: 16 units with R_X at 131 ohm. The margin is thin at both ends: about 0.03 dB
   of NF and 0.4 dB of step.
+
+## F27. The sign-off run outgrew CI
+- Seen: with the mode benches, `signoff run signoff/lna.toml` took 4570 s in CI for its spec
+  check alone. Under eight runs at once the extracted core took about 880 s for a p1db sweep and
+  670 s for the function bench.
+- Cause: Magic writes every finger as its own MOS card, 638 of them, where the block files
+  have 166 devices, and each card is a full evaluation of the kit's PSP model at each time
+  point.
+- Attempts: KLU in the transient decks took about 40 % off, but ngspice's noise analysis does
+  not run on it, and in the model bench it left a singular-matrix warning at a dump unit's node
+  on the schematic, so it was dropped. Merging fingers by adding w and ng (with their junction
+  areas and perimeters) ran fast but was another device: the kit's model gave 20 merged
+  fingers about 27 % less gate capacitance, and NF at ss_hot read 7.21 dB for 5.88 dB.
+- Fix: `layout/cpara.py` merges parallel fingers into one card with m, taking their mean
+  junction areas and perimeters. On the extracted core at tt function (13.5847 against
+  13.5845 dB), p1db (-16.836 against -16.837 dBm), NF and the mode figures came out as before,
+  about nine times faster. The p1db sweep also drops three drives below -24 dBm and two above
+  -14 dBm (17 drives, still to +5 dBm), and the function bench's power-up steps at up to 100 ps.
