@@ -150,8 +150,8 @@ Review of the drawn core and of the gain mend
 ---------------------------------------------
 
 The findings R22-R30, R33 and R35 of the review of the drawn core and of the plan to mend the
-gain's spread and shape. R31, R32 and R34 belong to the gain-step and power-down modes, which
-are not built yet (signoff/pending). Unless a row says otherwise, "sign-off" is ``signoff run``
+gain's spread and shape. R31, R32 and R34 belong to the gain-step and power-down modes, in the
+third table. Unless a row says otherwise, "sign-off" is ``signoff run``
 of signoff/lna.toml (extracted core) and signoff/lna_schematic.toml (schematic) on commit
 6453c5b, and
 "crossings" is ``make crossings`` on commit 6453c5b (doc/crossings.md, RF rows on
@@ -236,3 +236,82 @@ the extracted core, headroom on the schematic).
      - crossings' M1 current and R_D1 drop columns at the rppd bcs and wcs crossings;
        m1_headroom at ff_hot (sign-off)
 
+Review of the modes
+-------------------
+
+The findings R31, R32, R34 and R38-R41, which belong to the gain-step and power-down modes.
+Unless a row says otherwise, "CI" is the CI run of commit CICOMMIT (``.ci/run`` in a clean clone
+with an empty HOME): ``signoff run`` of signoff/lna.toml (extracted core), of
+signoff/lna_schematic.toml (schematic) and of signoff/lna_core.toml, whose figures the README's
+results table holds. ``make crossings`` was not run on the core with the modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 25 37
+
+   * - ID
+     - Severity
+     - Case
+     - Fix, or reason for none
+     - Run that shows it
+   * - R31
+     - high
+     - a power-down current row cannot see a floating node
+     - the pd bench enters power-down at 1 us from settled high gain (low gain from 0.5 us for
+       GS = 1) and reads the supply current beyond the reference 5-6 us after EN falls; the
+       pd_nodes row (schematic) holds the mirror's gate line, VG1, VB2, VB4, the copies' feed
+       nodes, G2, G3, VGH, VGL, the step's replica line and XSW's gate within 50 mV of their
+       rails, and ibias_room holds VDD - V(IBIAS) at 0.3 V or more
+     - CI: pd_current 0.016 uA at tt, 1.47 uA at most (ff_hot); pd_nodes 0.035 mV at most
+       (ff_hot); ibias_room 0.39 V at least (ss_hot). Faults check: mirror_feed_on_in_pd fails
+       pd_current (53.8 uA at ff_hot) and vb4_clamp_left_out fails pd_nodes (237.5 mV at
+       ff_cold_low)
+   * - R32
+     - high
+     - the mode rows ran at no corner with the slowest RCs, and leakage binds at 1.26 V and 85 C
+     - ff_hot takes cap_cmim wcs (the lock); gs_settle and wake run at ff_hot and judge against
+       an ac run of the settled mode in the same deck; the mode benches are in
+       crossings/lna_crossings.toml, so make crossings runs them, pd_current at ff, 1.26 V,
+       85 C among them
+     - CI: gs_settle 15.01 ns at ff_hot (the slowest of its four corners), wake_tone 0.05 dB at
+       ff_hot. make crossings was not run with the modes, so pd_current at ff, 1.26 V, 85 C is
+       not yet seen
+   * - R34
+     - medium
+     - power-down with low gain, and waking into low gain, are never measured
+     - pd runs with GS = 0 and GS = 1 and takes the larger; wake changes EN and GS together into
+       each state and reads M1's current from the supply, where the dump carries DC in low gain
+     - CI: pd_current_gs0 and _gs1 in the pd log (the larger is the figure, 0.016 uA at tt);
+       wake_dev 0.0005 % at most and wake_tone 0.06 dB at most over both states and five corners
+   * - R38
+     - high
+     - an active-high power-down pin does not fail safe
+     - the pin is EN (1 = on); XMEN (0.15 x 10 um, gate on VDD) pulls an open pin, or a driver
+       whose supply is off, to power-down; the pd bench opens the pin's switch at 1 us as its
+       third case; the pull-down's current at EN = 1 is printed. The control port and its
+       mixed-signal bench are not built (lna_ctrl in signoff/pending)
+     - CI: pd_open 0.015 uA at tt, 1.46 uA at most (ff_hot); EN pull-down 1.45 uA (ss_hot) to
+       3.75 uA (ff_cold)
+   * - R39
+     - high
+     - the planted power-down fault cannot fail its row
+     - two faults, each a patch on a copy: the mirror's feed XMNP with its gate on IBIAS, so it
+       sinks about 50 uA through XMPU in power-down (block file and drawing, make -B core), and
+       M4's copy clamp XMC4 left out (block file); the design was not changed to catch them
+     - CI: mirror_feed_on_in_pd caught by pd_current, 51.5-53.8 uA at the five corners;
+       vb4_clamp_left_out caught by pd_nodes, 126.8-237.5 mV
+   * - R40
+     - high
+     - mode rows compared with other benches' results
+     - each reference comes from the same deck: wake and gs_settle run ac analyses of each
+       settled mode before their transients, wake reads its settled currents from a long
+       transient of the same deck, and startup compares with a fast power-up in the same deck
+     - benches/wake.sp, benches/gs_settle.sp, benches/startup.sp; CI rows wake_dev, wake_tone,
+       gs_settle and startup_dev
+   * - R41
+     - medium
+     - the start-up row fails a healthy core
+     - startup_dev holds each stage current within 2 % of the same deck's fast power-up with EN
+       at 1, and startup_i_m1, _m2 and _m3 hold them within 15 % of 3.0, 5.0 and 5.8 mA
+     - CI: startup_dev below 0.001 % at every corner; M1 2.77-3.05 mA, M2 4.70-5.25 mA, follower
+       5.30-6.26 mA over the five corners (extracted)
