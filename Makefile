@@ -34,9 +34,11 @@ unit:
 
 gds: $(GDS)
 
+# The kit's PCell library writes its preprocessed modules to TMPDIR under fixed names, so
+# drawings made at once (the faults' copies) each get a TMPDIR of their own.
 $(GDS): layout/lna_core.py
 	mkdir -p $(dir $@)
-	klayout -zz -r layout/lna_core.py -rd out=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/lna_core.py -rd out=$@; rc=$$?; rm -rf $$tmp; exit $$rc
 
 $(LVS_NETLIST): layout/lvs_netlist.py $(BLOCKS)
 	mkdir -p $(dir $@)
@@ -50,20 +52,21 @@ $(EXTRACTED): $(GDS) $(LVS_NETLIST) layout/cpara.py signoff/lna_core.toml
 core: $(GDS) $(LVS_NETLIST) $(EXTRACTED)
 
 png: $(GDS)
-	klayout -zz -r layout/png.py -rd gds=$(GDS) -rd out=doc/lna_core.png
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/png.py -rd gds=$(GDS) -rd out=doc/lna_core.png; rc=$$?; rm -rf $$tmp; exit $$rc
 
 # every configuration in signoff/ (the .limits.toml files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, each into its own log, and the logs print in turn.
+# The configurations run side by side, each with its own log and TMPDIR, and the logs print in turn.
 signoff:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
-	@mkdir -p build/logs; pids=""; \
-	for c in $(CONFIGS); do signoff run $$c > build/logs/$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	@mkdir -p build/logs; pids=""; tmps=""; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); t=$$(mktemp -d /tmp/lna-signoff-$$n.XXXXXX); tmps="$$tmps $$t"; \
+	  TMPDIR=$$t signoff run $$c > build/logs/$$n.log 2>&1 & pids="$$pids $$!"; done; \
 	rc=0; set -- $$pids; \
 	for c in $(CONFIGS); do wait $$1 || rc=1; shift; echo "---- signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
-	exit $$rc
+	rm -rf $$tmps; exit $$rc
 
 sim: core
 	signoff sim signoff/lna.toml function --corner tt

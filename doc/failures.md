@@ -371,3 +371,13 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
   13.5845 dB), p1db (-16.836 against -16.837 dBm), NF and the mode figures came out as before,
   about nine times faster. The p1db sweep also drops three drives below -24 dBm and two above
   -14 dBm (17 drives, still to +5 dBm), and the function bench's power-up steps at up to 100 ps.
+
+## F28. Two drawings at once broke one of them
+- Seen: in the CI run of commit ec246fa the faults check of signoff/lna.toml stopped on
+  mirror_feed_on_in_pd, whose `make -B core` failed in KLayout with FileNotFoundError on
+  /tmp/ntap1_code_pre.py; the run of 9bf3ec2 before it had passed.
+- Cause: the kit's PCell library writes each preprocessed module to TMPDIR under a fixed name and
+  deletes it after loading, so KLayout runs at once (the two faults' drawings, and the core's
+  mirror fault, now that the configurations run side by side) race on the same file.
+- Fix: each drawing (`make gds`, `make png`) gets a TMPDIR of its own from mktemp, and each
+  configuration in `make signoff` runs with its own TMPDIR.
