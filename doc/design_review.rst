@@ -240,7 +240,7 @@ Review of the modes
 -------------------
 
 The findings R31, R32, R34 and R38-R41, which belong to the gain-step and power-down modes.
-Unless a row says otherwise, "CI" is the CI run of commit CICOMMIT (``.ci/run`` in a clean clone
+Unless a row says otherwise, "CI" is the CI run of commit 654042f (``.ci/run`` in a clean clone
 with an empty HOME): ``signoff run`` of signoff/lna.toml (extracted core), of
 signoff/lna_schematic.toml (schematic) and of signoff/lna_core.toml, whose figures the README's
 results table holds. ``make crossings`` was not run on the core with the modes.

@@ -55,7 +55,7 @@ model (`model/lna_rnm.sv`) is fitted to the transistors at each corner by the co
 `model`, which also compares the two; it has no modes yet. The rows still missed, and what is
 not built yet (the model's modes, the views, the control port), are listed in `signoff/pending`.
 
-Results of the CI run of commit 9bf3ec2 (`.ci/run` in a clean clone with an empty HOME, 8 cores:
+Results of the CI run of commit 654042f (`.ci/run` in a clean clone with an empty HOME, 8 cores:
 `make test`, which runs `signoff run` of each configuration). The schematic rows come from
 `signoff run signoff/lna_schematic.toml` (the block files, whose MOS take the kit's pre-layout
 overlaps, plus estimated wire loads); the extracted rows from `signoff run signoff/lna.toml` (the
@@ -209,7 +209,7 @@ ss_hot, L_D1 tied to VDD failed psr with +20.9 dB at ff_cold, the low-gain decod
 tied to VSS failed step_6g with 3.82 dB at ff_hot, the mirror's feed left on in power-down
 failed pd_current with 53.8 uA at ff_hot, M4's copy clamp left out failed pd_nodes (schematic)
 with 237.5 mV at ff_cold_low, and the via left out of the mirror's VDD tap failed LVS. That run,
-whose `make test` runs the three configurations side by side, took 1097 s on 8 cores.
+whose `make test` runs the three configurations side by side, took 1188 s on 8 cores.
 
 ## Layout of the sources
 
