@@ -31,6 +31,7 @@ XM1_19 D1 VGH SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1_20 D1 VGH SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
 * low-gain dump: 16 units on VGL, drains on VDDL
+* 16, not 17: each unit's junction at SRC1 adds low-gain NF at 10.6 GHz, and 17 missed 15 dB at ff_hot.
 * They hold SRC1's current and the input match while most of the signal bypasses D1.
 * SRC1 is on the inner diffusion (the model's drain), half the junction of the outer pair.
 XMD_01 SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1

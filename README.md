@@ -166,7 +166,8 @@ crossings` now runs the mode benches too, but it has not been run on the core wi
 Stage currents at tt (schematic, headroom bench of the same run): M1 2.96 mA, M2 4.95 mA, M3 5.81 mA, set by
 the mirror from IBIAS. They depart from the statement of work's first budget (2.0, 2.5 and
 3.0 mA) for the reasons in `doc/failures.md` (F3, F10, F18). The supply power is 17.73 mW at tt
-(17.02 mW before the modes: the step's line replica takes 600 uA).
+on both netlists in the CI run above (17.02 mW in the sign-off runs of 6453c5b, before the modes:
+the step's line replica takes 600 uA).
 
 Departure from the review's fix for the gain's fall with temperature (R26): the currents do not
 track temperature or rppd. The scratch runs of F18 on the extracted netlist showed that they buy

@@ -381,3 +381,12 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
   mirror fault, now that the configurations run side by side) race on the same file.
 - Fix: each drawing (`make gds`, `make png`) gets a TMPDIR of its own from mktemp, and each
   configuration in `make signoff` runs with its own TMPDIR.
+
+## F29. The power-down node row read as a unit slip
+- Seen: in the CI run of commit 9c7aa58 signoff refused pd_nodes on the schematic, 0.035 mV at
+  ff_hot against 50 mV, as "not printed in mV", and so the faults check found that
+  vb4_clamp_left_out could catch nothing.
+- Cause: the figure is right: a clamped line sits tens of uV from its rail, far below what the
+  unit check expects of a 50 mV bound.
+- Fix: the pd_nodes bench in signoff/lna_schematic.toml lists pd_nodes_mv in as_printed. In the
+  CI run of 654042f the row reads 0.035 mV at most, and the fault fails it with 126.8-237.5 mV.
