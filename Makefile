@@ -3,6 +3,7 @@
 #   make test      unit tests, the drawn core built and extracted, the list of what is not met
 #                  or built yet (signoff/pending), then `signoff run` whole on each configuration
 #   make gds       the drawn core, build/gds/lna_core.gds
+#   make lef       the core's LEF abstract, build/lef/lna_core.lef
 #   make bench B=sp [C=tt] [CONFIG=signoff/lna_schematic.toml]   one bench at one corner
 #   make results   rewrite the README's results table from the last sign-off runs
 #   make crossings [ONLY=NAME,NAME]   every crossing of process, supply, temperature and passives, outside CI
@@ -23,9 +24,10 @@ export KLAYOUT_PATH
 GDS := build/gds/lna_core.gds
 LVS_NETLIST := build/lvs/lna_core.sp
 EXTRACTED := build/extracted/lna_core_cpara.spice
+LEF := build/lef/lna_core.lef
 BLOCKS := ip/lna_core.sp ip/lna_cg.sp ip/lna_cs.sp ip/lna_sf.sp ip/lna_bias.sp ip/lna_vddf.sp ip/lna_step.sp
 
-.PHONY: test unit core signoff sim bench results gds png crossings datasheet model-params sweeps clean
+.PHONY: test unit core signoff sim bench results gds lef png crossings datasheet model-params sweeps clean
 
 test: unit core signoff
 
@@ -49,7 +51,13 @@ $(EXTRACTED): $(GDS) $(LVS_NETLIST) layout/cpara.py signoff/lna_core.toml
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) layout/cpara.py build/extracted/lna_core.spice $@
 
-core: $(GDS) $(LVS_NETLIST) $(EXTRACTED)
+core: $(GDS) $(LVS_NETLIST) $(EXTRACTED) $(LEF)
+
+lef: $(LEF)
+
+$(LEF): $(GDS) views/lef.py
+	mkdir -p $(dir $@)
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r views/lef.py -rd gds=$(GDS) -rd out=$@; rc=$$?; rm -rf $$tmp; exit $$rc
 
 png: $(GDS)
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/png.py -rd gds=$(GDS) -rd out=doc/lna_core.png; rc=$$?; rm -rf $$tmp; exit $$rc
