@@ -419,6 +419,15 @@ def bench_modes_sp(d):
     return out
 
 
+def bench_sp_pd(d):
+    """sp_pd.txt: the sp sweep with EN = 0; S21 is then the isolation, so its highest is printed."""
+    f, s = _sp_file(os.path.join(d, "sp_pd.txt"))
+    out = sp_figures(f, *s)
+    f_w, s21_max = worst(_band(f, [db20(abs(x)) for x in s[1]], 3.1e9, 10.6e9, "S21"), "max")
+    out["s21_max_db"], out["s21_max_f_ghz"] = s21_max, f_w / 1e9
+    return out
+
+
 def bench_noise(d):
     rows = read_table(os.path.join(d, "noise.txt"), 2)
     return noise_figures([r[0] for r in rows], [r[1] for r in rows])
@@ -696,7 +705,7 @@ def bench_startup(d):
 
 
 BENCHES = {"function": bench_function, "sp": bench_sp, "noise": bench_noise, "psr": bench_psr,
-           "p1db": bench_p1db, "modes_sp": bench_modes_sp, "pd": bench_pd,
+           "p1db": bench_p1db, "modes_sp": bench_modes_sp, "sp_pd": bench_sp_pd, "pd": bench_pd,
            "pd_nodes": bench_pd_nodes, "wake": bench_wake, "gs_settle": bench_gs_settle,
            "startup": bench_startup}
 
