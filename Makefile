@@ -1,9 +1,12 @@
 # watchband-lna
 #   make sim       the main job at the typical corner: the function bench (power-up, 6 GHz tone)
 #   make test      unit tests, the drawn core built and extracted, the list of what is not met
-#                  or built yet (signoff/pending), then `signoff run` whole on each configuration
+#                  or built yet (signoff/pending), then `signoff run` whole on each configuration,
+#                  then the Touchstone files written and read back against that run
 #   make gds       the drawn core, build/gds/lna_core.gds
 #   make lef       the core's LEF abstract, build/lef/lna_core.lef
+#   make s2p [RUN=build/signoff]   Touchstone files of each locked corner and state in build/s2p,
+#                  from the sp runs of the sign-off run RUN/lna
 #   make bench B=sp [C=tt] [CONFIG=signoff/lna_schematic.toml]   one bench at one corner
 #   make results   rewrite the README's results table from the last sign-off runs
 #   make crossings [ONLY=NAME,NAME]   every crossing of process, supply, temperature and passives, outside CI
@@ -27,9 +30,9 @@ EXTRACTED := build/extracted/lna_core_cpara.spice
 LEF := build/lef/lna_core.lef
 BLOCKS := ip/lna_core.sp ip/lna_cg.sp ip/lna_cs.sp ip/lna_sf.sp ip/lna_bias.sp ip/lna_vddf.sp ip/lna_step.sp
 
-.PHONY: test unit core signoff sim bench results gds lef png crossings datasheet model-params sweeps clean
+.PHONY: test unit core signoff sim bench results gds lef png crossings datasheet model-params sweeps s2p s2p-readback clean
 
-test: unit core signoff
+test: unit core signoff s2p-readback
 
 unit:
 	$(PYTHON) -m unittest discover -s tests
@@ -100,6 +103,16 @@ sweeps: core
 # pip asks rustc for its version, and rustup's proxy then writes its settings under RUSTUP_HOME, so keep those in build/
 $(PYLIB)/matplotlib/__init__.py:
 	RUSTUP_HOME=$(CURDIR)/build/rustup $(PYTHON) -m pip install --quiet --no-cache-dir --no-warn-conflicts --disable-pip-version-check --root-user-action=ignore --target $(PYLIB) matplotlib==3.11.2
+
+$(PYLIB)/skrf/__init__.py:
+	RUSTUP_HOME=$(CURDIR)/build/rustup $(PYTHON) -m pip install --quiet --no-cache-dir --no-warn-conflicts --disable-pip-version-check --root-user-action=ignore --target $(PYLIB) scikit-rf==2.3.0
+
+s2p:
+	$(PYTHON) views/s2p.py $(RUN)/lna --out build/s2p
+
+# It reads the last sign-off run, so it runs after that and not in make unit.
+s2p-readback: s2p $(PYLIB)/skrf/__init__.py
+	PYTHONPATH=$(PYLIB) $(PYTHON) tests/s2p_readback.py $(RUN)/lna --s2p build/s2p
 
 datasheet: $(PYLIB)/matplotlib/__init__.py
 	PYTHONPATH=$(PYLIB) MPLCONFIGDIR=build/mplconfig $(PYTHON) doc/datasheet.py --run $(RUN) $(DATASHEET_FLAGS)
