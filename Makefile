@@ -1,12 +1,14 @@
 # watchband-lna
 #   make sim       the main job at the typical corner: the function bench (power-up, 6 GHz tone)
 #   make test      unit tests, the drawn core built and extracted, the list of what is not met
-#                  or built yet (signoff/pending), then `signoff run` whole on each configuration
+#                  or built yet (signoff/pending), then `signoff run` whole on each configuration,
+#                  then the schematic beside the extracted core (make compare)
 #   make gds       the drawn core, build/gds/lna_core.gds
 #   make bench B=sp [C=tt] [CONFIG=signoff/lna_schematic.toml]   one bench at one corner
 #   make results   rewrite the README's results table from the last sign-off runs
 #   make crossings [ONLY=NAME,NAME]   every crossing of process, supply, temperature and passives, outside CI
 #   make png       the layout picture doc/lna_core.png
+#   make wires     ip/lna_wires.sp, the schematic's wire loads, from the extraction
 #   make model-params  the model's tt parameter file, from the extracted core
 #   make sweeps    the model's longer records at tt and the extreme corners, outside CI (about 11 min)
 #   make datasheet [RUN=build/signoff]   doc/datasheet.md and its plots from the sign-off runs in RUN
@@ -25,9 +27,9 @@ LVS_NETLIST := build/lvs/lna_core.sp
 EXTRACTED := build/extracted/lna_core_cpara.spice
 BLOCKS := ip/lna_core.sp ip/lna_cg.sp ip/lna_cs.sp ip/lna_sf.sp ip/lna_bias.sp ip/lna_vddf.sp ip/lna_step.sp
 
-.PHONY: test unit core signoff sim bench results gds png crossings datasheet model-params sweeps clean
+.PHONY: test unit core signoff compare wires sim bench results gds png crossings datasheet model-params sweeps clean
 
-test: unit core signoff
+test: unit core signoff compare
 
 unit:
 	$(PYTHON) -m unittest discover -s tests
@@ -67,6 +69,14 @@ signoff:
 	rc=0; set -- $$pids; \
 	for c in $(CONFIGS); do wait $$1 || rc=1; shift; echo "---- signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
 	rm -rf $$tmps; exit $$rc
+
+# the schematic's wire loads, checked against this extraction, and its figures beside the extracted core's
+compare:
+	$(PYTHON) layout/wireloads.py --check build/extracted/lna_core.spice ip/lna_wires.sp
+	$(PYTHON) doc/compare.py
+
+wires: core
+	$(PYTHON) layout/wireloads.py build/extracted/lna_core.spice ip/lna_wires.sp
 
 sim: core
 	signoff sim signoff/lna.toml function --corner tt

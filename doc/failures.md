@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met while designing, with its cause and its fix. Figures are from ngspice on the
-schematic (kit models, estimated wire loads), at the corner named.
+schematic at the corner named: kit models with their pre-layout overlaps and estimated wire
+loads up to F35, and from F36 on the extraction's pre_layout = 0 and wire loads.
 
 ## F1. The follower's gate could not sit at 0.9 V
 - Seen: a first cut of the buffer (lna_sf) with G3 at 0.9 V left S3 at about 0.24 V, and M4
@@ -255,16 +256,19 @@ that change.
   the figure is -16.44 dB at ff_cold on the extracted core, and M1 keeps 88 mV over VDSAT at
   ff_hot on the schematic.
 
-## F21. The schematic reads the wide M2 far below the drawing (open)
+## F21. The schematic reads the wide M2 far below the drawing (mended, F36)
 - Seen (`signoff run signoff/lna_schematic.toml`, commit 6453c5b): on the block files S21 is
   7.51 dB at ff_hot (at 10.6 GHz) and 7.84 dB at ss_hot, 7.65 dB over the 16 mismatch samples
   at ss_hot, and NF 6.03 dB at ss_hot. The extracted core of the same circuit reads 9.25 dB or
   more and 5.86 dB (`signoff run signoff/lna.toml`, commit 6453c5b). At tt the common-gate stage gives 4.4 dB at 10.6 GHz on the schematic
   against 6.2 dB extracted.
-- Cause: a schematic instance runs the kit's model with pre_layout=1, whose longer overlap and
-  charge length stand for wiring, and the block files add their own wire-load estimates on
-  top (F13). D1 now carries M1's 80 um and M2's 56 um, so the double count costs more there
-  than it did with the narrow M2.
+- Cause as first written, and wrong: the kit's pre_layout=1 and the block files' wire-load
+  estimates counted the wiring twice, most at D1 with the wide M2. The estimates were no
+  double count. They were too small, and pre_layout=1 alone made the gap (F36).
+- Cause: every MOS of the block files ran at the kit's default pre_layout=1, whose longer gate
+  overlap and finger fringe cost 3.9 dB of S21 at ff_hot at 10.6 GHz. M2 alone costs 2.4 dB,
+  as its larger input capacitance at G2 sits on D1 through C_c1 (the common-gate stage's own
+  gain fell 1.8 dB). The extraction writes pre_layout=0.
 - Attempt 1, L_D2 2.0 nH (scratch runs of the schematic's sp and noise decks): 8.12 dB at ff_hot,
   NF 5.98 dB at ss_hot, with no margin for mismatch.
 - Attempt 2, the four coils searched on the schematic and the extracted core together (scratch):
@@ -275,8 +279,8 @@ that change.
 - Attempt 3, the block files' wire-load estimates on D1, D1T, G2, D2 and D2T left out (35 fF,
   scratch): 8.35 dB at ff_hot and NF 5.97 dB at ss_hot. We kept the estimates, because they
   are the schematic's cautious view of the wiring, not a figure to be fitted.
-- Status: the three schematic rows are pending. The locked rows are judged on the extracted
-  core, which meets them, and the drawn values were kept for its compression margin.
+- Status: mended in the schematic view (F36), whose S21, S21 over mismatch, NF and gain-step
+  rows are met. Its low-gain NF stays open (F37). The coils were never changed for it.
 
 ## F22. The planted L_D2 slip stopped failing its row
 - Seen (faults check of `signoff run signoff/lna.toml` on the first cut of the mend with the
@@ -390,3 +394,39 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
   unit check expects of a 50 mV bound.
 - Fix: the pd_nodes bench in signoff/lna_schematic.toml lists pd_nodes_mv in as_printed. In the
   CI run of 654042f the row reads 0.035 mV at most, and the fault fails it with 126.8-237.5 mV.
+
+## F36. The schematic view at the extraction's pre_layout and wiring
+- Seen (scratch copies of the sp deck of `signoff sim signoff/lna_schematic.toml sp --corner
+  ff_hot` on commit f098a76, lowest S21 at 10.6 GHz): 9.81 dB with every MOS at pre_layout=0
+  and the wire loads of the extraction, against 9.56 dB on the extracted core. With every MOS
+  back at pre_layout=1 it reads 5.89 dB. Back on M2 alone 7.37 dB, on M1 and the dump alone
+  9.07 dB, on M3 and M4 alone 8.91 dB. Without any wire load 12.57 dB, and with the old
+  estimates in place of the extracted loads 11.42 dB.
+- Cause: the drawn wiring costs 2.75 dB there and the estimates only 1.15 dB. They missed the
+  10.7 fF between D1 and SRC1, and put 20 fF on SRC1 where the drawing has 34 fF. The 3.9 dB of pre_layout=1 hid that.
+- Fix: the block files' MOS carry pre_layout=0. `layout/wireloads.py` writes every net's
+  capacitance to ground and its couplings of 0.5 fF or more into ip/lna_wires.sp, from Magic's
+  netlist (`make wires`), each capacitor scaled by cap_cpara as in the extracted core. Nets
+  between blocks carry theirs in lna_core and each block's own nets in that block. A coupling
+  between two blocks' own nets goes to ground on both sides, and a floating net is taken out
+  exactly by the star-mesh transform. `make compare` checks the include against the
+  extraction and prints the schematic beside the extracted core.
+- Result (signoff sim of sp, noise and p1db on both configurations at the five corners, commit
+  f098a76): the schematic is 0.06-0.25 dB above the extracted core in S21, 0.08-0.09 dB above
+  it in NF and 0.05-0.08 dB above it in IP1dB. The junction areas of every RF device agree with
+  the extraction within 2 %. Only the bias mirror's PMOS differ, drawn one finger a device
+  (about 1.8 times the block files' drain and source area), and they sit on DC nets behind
+  5 pF filters, so they were not taken.
+
+## F37. The schematic's low-gain noise figure reads the RF model's gate resistance (open)
+- Seen (signoff sim of noise_lg on the schematic, commit f098a76): NF in low gain 15.02 dB at
+  ss_hot and 15.17 dB at ff_hot, both at 10.6 GHz, against 15 dB. The extracted core reads
+  14.83 and 14.97 dB.
+- Cause: the kit's RF model puts a fixed gate resistance on each instance (F2). The block files
+  write M1 and the dump as 2-finger units, while Magic writes each finger as its own device and
+  so halves that resistance. With the 2-finger units written finger by finger with their drawn
+  junctions (scratch copy of the ff_hot deck), the schematic reads 14.99 dB against 14.97 dB
+  extracted. The high-gain NF at 10.6 GHz moves the same way, 5.27 to 5.13 dB against 5.10 dB.
+- Status: the block files keep the units as drawn. Which of the two netlists the silicon
+  follows is not settled here, and the extracted core's 0.03 dB of margin at ff_hot rests on
+  the extraction's reading.
