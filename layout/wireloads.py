@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Wire loads of lna_core's nets from its extraction, written as one subcircuit for the core and
-one for each block with nets of its own, for the schematic view (ip/lna_wires.sp)."""
+"""The schematic view's wire loads (ip/lna_wires.sp) from lna_core's extraction."""
 import argparse
 import re
 import sys
@@ -24,8 +23,8 @@ def suffix(name):
 
 # ----------------------------------------------------------------------------- reading
 def read_extracted(lines):
-    """Capacitors [(a, b, farads)], floating nets and the nets that touch a device, from Magic's
-    flat netlist; net names as Magic writes them."""
+    """Capacitors [(a, b, farads)] and floating nets from Magic's flat netlist, net names as Magic
+    writes them."""
     caps, floating, devices = [], set(), set()
     inside = False
     for number, line in enumerate(lines, 1):
