@@ -303,7 +303,7 @@ def table(figures, corners, commit, found):
         "",
         "## Headroom, schematic",
         "",
-        "The headroom columns come from the schematic (the block files with their estimated wire "
+        "The headroom columns come from the schematic (the block files with the extraction's wire "
         "loads), because the headroom bench probes devices by name. Headroom is VDS - VDSAT after "
         "power-up, M1's current is its peaking coil's, and the R_D1 drop is v(VDDF) - v(D1T) at "
         f"the same instant. A figure in bold misses its row ({headroom_words}).",

@@ -114,39 +114,39 @@ WORST_OF = {"gs_settle_ns": ("settle_to_lg_ns", "settle_to_hg_ns")}  # bench fig
 # Every size the design section quotes, as device lines of the block files at the run's commit
 DESIGN_FACTS = [
     ("ip/lna.sp", r"\.subckt lna RFIN RFOUT VDD VSS IBIAS GS EN", 1),
-    ("ip/lna_cg.sp", r"XM1_\d+ D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 6),
-    ("ip/lna_cg.sp", r"XM1_\d+ D1 VGH SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 14),
-    ("ip/lna_cg.sp", r"XMD_\d+ SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 16),
+    ("ip/lna_cg.sp", r"XM1_\d+ D1 VG1 SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=0", 6),
+    ("ip/lna_cg.sp", r"XM1_\d+ D1 VGH SRC1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=0", 14),
+    ("ip/lna_cg.sp", r"XMD_\d+ SRC1 VGL VDDL VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=0", 16),
     ("ip/lna_cg.sp", r"XCIN RFIN IN_A cap_cmim w=32u l=32u", 1),
     ("ip/lna_cg.sp", r"XRS LS_B VSS VSS rppd w=40u l=0.5u b=0", 1),
     ("ip/lna_cg.sp", r"XRD1 VDDL D1T VSS rppd w=8u l=5.4u b=0", 1),
     ("ip/lna_cg.sp", r"XCB\d VG1 VSS cap_cmim w=58u l=58u", 2),
-    ("ip/lna_step.sp", r"XMPB\d NBI NPG VDD VDD sg13_lv_pmos w=150u l=1u ng=30", 4),
-    ("ip/lna_step.sp", r"XMRB\d NBD NBI NBS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1", 4),
+    ("ip/lna_step.sp", r"XMPB\d NBI NPG VDD VDD sg13_lv_pmos w=150u l=1u ng=30 pre_layout=0", 4),
+    ("ip/lna_step.sp", r"XMRB\d NBD NBI NBS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=0", 4),
     ("ip/lna_step.sp", r"XCH\d VGH VSS cap_cmim w=58u l=58u", 2),
     ("ip/lna_step.sp", r"XCL VGL VSS cap_cmim w=58u l=58u", 1),
-    ("ip/lna_step.sp", r"XCL[BHL] (NBI|VGH|VGL) (ENB|HGONB|LGONB) VSS VSS sg13_lv_nmos w=\d+u l=0.13u ng=1", 3),
-    ("ip/lna_step.sp", r"XSW VDDL SWG VDDF VDDF sg13_lv_pmos w=800u l=0.13u ng=160", 1),
+    ("ip/lna_step.sp", r"XCL[BHL] (NBI|VGH|VGL) (ENB|HGONB|LGONB) VSS VSS sg13_lv_nmos w=\d+u l=0.13u ng=1 pre_layout=0", 3),
+    ("ip/lna_step.sp", r"XSW VDDL SWG VDDF VDDF sg13_lv_pmos w=800u l=0.13u ng=160 pre_layout=0", 1),
     ("ip/lna_step.sp", r"XRX VDDF VDDL VSS rppd w=4.5u l=2u b=0", 1),
-    ("ip/lna_bias.sp", r"XMEN EN VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1", 1),
-    ("ip/lna_bias.sp", r"XMPU NPG ON VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1", 1),
-    ("ip/lna_bias.sp", r"XMCP NGP OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1", 1),
-    ("ip/lna_bias.sp", r"XMC[124] N(G1|B2|B4)I OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1", 3),
+    ("ip/lna_bias.sp", r"XMEN EN VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 pre_layout=0", 1),
+    ("ip/lna_bias.sp", r"XMPU NPG ON VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 pre_layout=0", 1),
+    ("ip/lna_bias.sp", r"XMCP NGP OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 pre_layout=0", 1),
+    ("ip/lna_bias.sp", r"XMC[124] N(G1|B2|B4)I OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 pre_layout=0", 3),
     ("ip/lna_cs.sp", r"XCc1 D1 G2 cap_cmim w=32u l=32u", 1),
     ("ip/lna_cs.sp", r"XRb2 VB2 G2 VSS rppd w=0.5u l=19u b=0", 1),
-    ("ip/lna_cs.sp", r"XM2_\d+ D2 G2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1", 7),
+    ("ip/lna_cs.sp", r"XM2_\d+ D2 G2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1 pre_layout=0", 7),
     ("ip/lna_cs.sp", r"XRd2 VDDF D2T VSS rppd w=8u l=1.96u b=0", 1),
     ("ip/lna_sf.sp", r"XCc2 D2 G3 cap_cmim w=36.5u l=36.5u", 1),
     ("ip/lna_sf.sp", r"XRb3 VDDB G3 VSS rppd w=0.5u l=19u b=0", 1),
-    ("ip/lna_sf.sp", r"XM3_\d+ VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1", 8),
-    ("ip/lna_sf.sp", r"XM4 S3 VB4 VSS VSS sg13_lv_nmos w=156u l=0.2u ng=52", 1),
+    ("ip/lna_sf.sp", r"XM3_\d+ VDDB G3 S3 VSS sg13_lv_nmos w=12u l=0.13u ng=5 rfmode=1 pre_layout=0", 8),
+    ("ip/lna_sf.sp", r"XM4 S3 VB4 VSS VSS sg13_lv_nmos w=156u l=0.2u ng=52 pre_layout=0", 1),
     ("ip/lna_sf.sp", r"XCout S3 RFOUT cap_cmim w=44.7u l=44.7u", 1),
-    ("ip/lna_bias.sp", r"XMREF IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=2", 1),
-    ("ip/lna_bias.sp", r"XMPR NG1I NPG VDD VDD sg13_lv_pmos w=150u l=1u ng=30", 1),
-    ("ip/lna_bias.sp", r"XMP2 NB2I NPG VDD VDD sg13_lv_pmos w=100u l=1u ng=20", 1),
-    ("ip/lna_bias.sp", r"XMP4 NB4I NPG VDD VDD sg13_lv_pmos w=50u l=1u ng=10", 1),
+    ("ip/lna_bias.sp", r"XMREF IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=2 pre_layout=0", 1),
+    ("ip/lna_bias.sp", r"XMPR NG1I NPG VDD VDD sg13_lv_pmos w=150u l=1u ng=30 pre_layout=0", 1),
+    ("ip/lna_bias.sp", r"XMP2 NB2I NPG VDD VDD sg13_lv_pmos w=100u l=1u ng=20 pre_layout=0", 1),
+    ("ip/lna_bias.sp", r"XMP4 NB4I NPG VDD VDD sg13_lv_pmos w=50u l=1u ng=10 pre_layout=0", 1),
     ("ip/lna_bias.sp", r"XRR NRS VSS VSS rppd w=2u l=4.28u b=0", 1),
-    ("ip/lna_bias.sp", r"XM2R NB2D NB2I VSS VSS sg13_lv_nmos w=1.38u l=0.13u ng=1", 1),
+    ("ip/lna_bias.sp", r"XM2R NB2D NB2I VSS VSS sg13_lv_nmos w=1.38u l=0.13u ng=1 pre_layout=0", 1),
     ("ip/lna_bias.sp", r"XRF[124] \S+ \S+ VSS rppd w=0.5u l=3.84u b=0", 3),
     ("ip/lna_bias.sp", r"XCF[124] \S+ VSS cap_cmim w=58u l=58u", 3),
     ("ip/lna_vddf.sp", r"XRF1[A-Z] VDD VDDF VSS rppd w=10u l=1.0u b=0", 5),
@@ -757,7 +757,7 @@ def write_sheet(context):
         "the block, so no DC flows into the source or the load.\n")
     add(f"Every measured figure on this sheet comes from the sign-off runs of commit {commit}: {x.where()} "
         f"on the extracted core with its wiring scaled by cap_cpara and the four inductor models, "
-        f"{s.where()} on the schematic with the kit's pre-layout parasitics and estimated wire loads, "
+        f"{s.where()} on the schematic at the extraction's pre_layout = 0 with its wire loads per net, "
         f"and {core.where()} for the drawn core's DRC, LVS and extraction. Their verdicts were "
         f"SIGNOFF {x.report['verdict']}, SIGNOFF {s.report['verdict']} and SIGNOFF {core.report['verdict']}.\n")
 
@@ -1130,8 +1130,8 @@ of the slow corner meet.
 The core is drawn with the RF nets short on the top metals, next to their coil pads, because the
 first drawing lost 4 dB of S21 at ss_hot to wide Metal3 runs (F12). The extracted core has
 {corner_value(x.values, 's21', 'ss_hot'):.2f} dB of lowest S21 at ss_hot against
-{corner_value(s.values, 's21', 'ss_hot'):.2f} dB on the schematic, whose pre-layout parasitics and
-wire-load estimates differ from the drawing (F13). The input P1dB at ff_cold_low is
+{corner_value(s.values, 's21', 'ss_hot'):.2f} dB on the schematic, whose transistors take the
+extraction's pre_layout = 0 and whose wire loads per net are taken from the extraction (F36). The input P1dB at ff_cold_low is
 {corner_value(x.values, 'p1db', 'ff_cold_low'):.2f} dBm extracted against
 {corner_value(s.values, 'p1db', 'ff_cold_low'):.2f} dBm on the schematic.
 """)

@@ -118,8 +118,9 @@ R_D2, XRR and the coils, and the second table below gives the present figures.
    * - R18
      - high
      - removing wire loads for LVS would drop them from simulation
-     - layout/lvs_netlist.py writes the LVS netlist without cparasitic lines; the block files
-       keep their estimates (F13)
+     - layout/lvs_netlist.py writes the LVS netlist without the wire loads (the cparasitic
+       estimates then, the instances of the extraction's loads in ip/lna_wires.sp since F36);
+       the block files keep them
      - LVS match in signoff/lna_core.toml; schematic runs keep the loads
    * - R19
      - medium
