@@ -16,6 +16,7 @@ import tomllib
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import rfmeas  # noqa: E402
+import compare  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_hot", "ff_cold", "ff_cold_low"]
 RUNS = {  # run name: what its netlist is, the netlist column signoff writes for it
@@ -239,6 +240,33 @@ def read_figures(path, names):
     if missing:
         raise DataError(f"{path}: no figure {', '.join(missing)}")
     return found
+
+
+def read_lef_pins(path):
+    """[(name, direction, use, layer, (x1, y1, x2, y2))] of a LEF macro's pins, in file order."""
+    if not os.path.isfile(path):
+        raise DataError(f"missing {path}; run make lef")
+    with open(path) as stream:
+        text = stream.read()
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    if not size:
+        raise DataError(f"{path}: no SIZE")
+    pins = []
+    for name, body in re.findall(r"(?s)^\s*PIN\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$", text, re.M):
+        direction = re.search(r"DIRECTION\s+(\w+)\s*;", body)
+        use = re.search(r"USE\s+(\w+)\s*;", body)
+        layers = re.findall(r"LAYER\s+(\S+)\s*;", body)
+        rects = re.findall(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body)
+        if not direction or not use or len(layers) != 1 or len(rects) != 1:
+            raise DataError(f"{path}: pin {name} needs one DIRECTION, USE, LAYER and RECT")
+        try:
+            box = tuple(float(v) for v in rects[0])
+        except ValueError:
+            raise DataError(f"{path}: pin {name} has a garbled RECT")
+        pins.append((name, direction[1], use[1], layers[0], box))
+    if not pins:
+        raise DataError(f"{path}: no PIN")
+    return (float(size[1]), float(size[2])), pins
 
 
 def read_pending(path):
@@ -868,6 +896,8 @@ def write_sheet(context):
         lines.append(["abs(model - transistors) S21 at 6 GHz", "model", "dB"] + [f"{m[k]['s21_err_db']:.5f}" for k in CORNERS])
         add(table(["Figure", "Netlist", "Unit", *CORNERS], lines) + "\n")
 
+    add(views_section(c))
+
     # plots
     add("## Plots\n")
     add(f"Every curve below is from {x.where()}, commit {commit}, at the five corners. Each is "
@@ -954,6 +984,76 @@ stability and supply-rejection rows, the start-up rows and the schematic's power
 the table of the project's own rows above.
 
 {table(["Figure", "Unit", "Limit", *CORNERS, "Status"], lines)}
+""")
+
+
+def views_section(c):
+    x, s = c["runs"]["lna"], c["runs"]["lna_schematic"]
+    (width, height), pins = c["lef"]
+    pd = c["pd_sp"]
+    views = table(["View", "Target", "Written to", "Made from"], [
+        ["Real-number model", "`make model-params`", "model/lna_rnm_tt.params, beside model/lna_rnm.sv",
+         "the transistor runs of the model and model_modes benches at tt"],
+        ["Touchstone 1.1 files", "`make s2p [RUN=build/signoff]`", "build/s2p/lna_CORNER_STATE.s2p",
+         "the sp, modes_sp and sp_pd runs of one sign-off run of signoff/lna.toml"],
+        ["LEF abstract", "`make lef`", "build/lef/lna_core.lef", "the drawing, build/gds/lna_core.gds"],
+        ["Schematic view", "`make wires`", "ip/lna_wires.sp, included by the block files",
+         "Magic's extraction of the drawing"],
+    ])
+    pin_rows = [[name, use.lower(), direction.lower(), layer,
+                 f"{box[0]:g}, {box[1]:g} to {box[2]:g}, {box[3]:g}"] for name, direction, use, layer, box in pins]
+    pin_table = table(["Pin", "Use", "Direction", "Layer", "Box (um)"], pin_rows)
+    schematic, extracted = c["compare"]
+    compare_rows, outside = [], []
+    for row, label, unit, aim in compare.FIGURES:
+        differences = [schematic[(row, k)] - extracted[(row, k)] for k in CORNERS]
+        largest = max(range(len(CORNERS)), key=lambda i: abs(differences[i]))
+        compare_rows.append([f"{label} ({unit})", "schematic"] + [f"{schematic[(row, k)]:.2f}" for k in CORNERS] + ["", ""])
+        compare_rows.append([f"{label} ({unit})", "extracted"] + [f"{extracted[(row, k)]:.2f}" for k in CORNERS] + ["", ""])
+        compare_rows.append([f"{label} ({unit})", "difference"] + [f"{d:+.2f}" for d in differences] +
+                            [f"{differences[largest]:+.2f} ({CORNERS[largest]})", f"{aim:g}"])
+        outside += [f"{row} at {k} ({d:+.2f} {unit})" for k, d in zip(CORNERS, differences) if abs(d) > aim]
+    fit = (f"The differences outside the aims are {words(outside)}." if outside else
+           "Every difference is within its aim.")
+    return unwrap(f"""## Views
+
+The chip team integrates the core from the views below. Each is written by make from the sources,
+and only the model's parameter file and the schematic's wire loads are committed.
+
+{views}
+
+### LEF abstract
+
+The macro is a CLASS BLOCK of {width:g} by {height:g} um. Each port is a pin on the metal that
+carries it in the drawing, and every other piece of drawn metal is an obstruction. The
+obstructions follow the metal exactly, so they leave gaps above the RF nets, and the integration
+should place a routing blockage over the whole block. The coil terminals are analog pins on
+TopMetal1 along the lower edge, where the four inductors are placed.
+
+{pin_table}
+
+### Touchstone files
+
+`make s2p` writes one file for each locked corner and state (high_gain, low_gain, power_down),
+from 0.05 to 20 GHz in 50 ohm, with the benches' 60 fF pads included. Each file's header names
+its corner, state, commit and run. A test reads every file back with scikit-rf after the sign-off
+run and recomputes the lowest S21, the highest S11, the lowest K and the highest abs(delta), which
+must equal the run's printed figures. In power-down the input is not matched (S11 is
+{pd['s11_min']:.2f} to {pd['s11_max']:.2f} dB over the band and corners), so a stage ahead of the
+LNA sees an open line. The isolation is {-pd['s21_max']:.1f} dB or more over the band, and is
+judged by the pd_isolation row.
+
+### Schematic view
+
+The block files' transistors take pre_layout = 0, as the extraction writes them, and each net
+carries the wire loads that the extraction finds for it, scaled by cap_cpara like the extracted
+core (F36). The table gives the schematic's figures beside the extracted core's, from {s.where()}
+and {x.where()}, commit {c['commit_text']}. The aims on the difference are 0.5 dB for S21 and
+IP1dB and 0.2 dB for NF. {fit} The schematic reads a little more noise because the kit's RF model
+gives each instance one gate resistance, and the block files write M1 and the dump units as
+2-finger devices where the extraction writes each finger alone (F37).
+
+{table(["Figure", "Netlist", *CORNERS, "Largest difference", "Aim"], compare_rows)}
 """)
 
 
@@ -1302,6 +1402,19 @@ def gather(args):
               against="its post.log")
         modes_sp[corner] = curves
 
+    # power-down S-parameters, checked against the isolation row
+    pd_s11, pd_s21 = [], []
+    for corner in CORNERS:
+        freqs, sparams = rfmeas._sp_file(os.path.join(x.data("sp_pd", corner), "sp_pd.txt"))
+        s11 = [v for _, v in rfmeas._band(freqs, [rfmeas.db20(abs(v)) for v in sparams[0]], 3.1e9, 10.6e9, "S11")]
+        s21 = [v for _, v in rfmeas._band(freqs, [rfmeas.db20(abs(v)) for v in sparams[1]], 3.1e9, 10.6e9, "S21")]
+        agree(max(s21), corner_value(x.values, "pd_isolation", corner), f"power-down S21 at {corner}")
+        pd_s11 += s11
+        pd_s21 += s21
+    pd_sp = {"s11_min": min(pd_s11), "s11_max": max(pd_s11), "s21_max": max(pd_s21)}
+    compare_pair = (compare.read(os.path.join(s.folder, "spec", "values.csv")),
+                    compare.read(os.path.join(x.folder, "spec", "values.csv")))
+
     stage_names = [f"{stage}_gain_{tag}_db" for stage in ("cg", "cs", "sf") for tag in ("3g1", "6g", "10g6")]
     headroom_names = ["m1_vds", "m1_vdsat", "m1_margin_mv", "m4_margin_mv", "feed_margin_mv",
                       "i_m1_ma", "i_m2_ma", "i_m3_ma", "m1_replica_ratio"]
@@ -1357,6 +1470,9 @@ def gather(args):
         "modes": modes,
         "mode_specs": {spec["name"]: spec for spec in specs},
         "curves": (sp, noise, psr, compression, modes_sp),
+        "lef": read_lef_pins(os.path.join(root, "build", "lef", "lna_core.lef")),
+        "pd_sp": pd_sp,
+        "compare": compare_pair,
     }
 
 
@@ -1376,7 +1492,7 @@ def main(argv):
         limits = {name: locked[name].get("min", locked[name].get("max")) for name in ("s21", "s11", "nf", "psr", "p1db", "nf_6g_stretch")}
         label = f"run lna (extracted core with inductor models), commit {context['commit_text']}, {x.date}"
         written = plots(args.out, label, *context["curves"], limits)
-    except (DataError, rfmeas.MeasureError) as error:
+    except (DataError, rfmeas.MeasureError, compare.CompareError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         for name in os.listdir(args.out):
             if name.startswith("datasheet_") and name.endswith(".png.new"):

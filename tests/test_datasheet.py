@@ -384,6 +384,8 @@ def synthetic_project(d, diagram=DIAGRAM):
             stream.write("drawing\n")
     subprocess.run(["git", "init", "-q", root], check=True)
     git_commit(root, ".")
+    os.makedirs(os.path.join(root, "build", "lef"))
+    shutil.copy(os.path.join(CASES, "datasheet_small.lef"), os.path.join(root, "build", "lef", "lna_core.lef"))
 
     config = datasheet.read_toml(os.path.join(root, "signoff", "lna.toml"))
     locked = datasheet.read_toml(os.path.join(root, config["include"]))["spec"]
@@ -480,6 +482,13 @@ def bench_data(spec, name):
         post(folder, {key: figures[key] for key in ("step_6g_db", "step_flat_db", "lg_s21_6g_db")})
         out[("modes_sp", corner)] = figures
 
+        # power-down: S11 0.95 and S21 rising from 0.001 to 0.004 over the sweep
+        folder = bench_folder(spec, "sp_pd", corner)
+        write_sp(os.path.join(folder, "sp_pd.txt"), lambda f: 0.001 * (1 + 3 * f / 20e9) * (1 + 0.1 * n), s11=0.95)
+        figures = datasheet.rfmeas.bench_sp_pd(folder)
+        post(folder, figures)
+        out[("sp_pd", corner)] = figures
+
         for bench, figures in MODE_POST.items():
             if figures is None or bench == "gs_settle" and corner == "ff_cold_low":
                 continue
@@ -521,6 +530,13 @@ class Sheet(Scratch):
         self.assertIn(f"| Gain step, largest departure from its 6 GHz value, 3.1-10.6 GHz | dB | <= 1.5 | "
                       f"{20 * math.log10(1.05):.2f} |", sheet)
         self.assertNotIn("The drawing has changed since", sheet)
+        self.assertLess(sheet.index("## Real-number model"), sheet.index("## Views"))
+        self.assertIn("| VDD | power | inout | TopMetal1 | 20, 22 to 36, 30 |", sheet)
+        self.assertIn("CLASS BLOCK of 40 by 30 um", sheet)
+        # power-down: S11 of 0.95 is -0.45 dB; the highest S21, 0.001 * 2.59 * 1.4 at ff_cold_low, is -48.8 dB
+        self.assertIn("(S11 is -0.45 to -0.45 dB", sheet)
+        self.assertIn(f"The isolation is {-20 * math.log10(0.001 * (1 + 3 * 10.6 / 20) * 1.4):.1f} dB or more", sheet)
+        self.assertIn("| S21, lowest 3.1-10.6 GHz (dB) | difference | +0.00 |", sheet)
 
     def test_plotted_step_not_the_row(self):
         # a low-gain sweep 10 % higher at ff_hot than the one that gave the bench's rows
@@ -604,10 +620,10 @@ class Sheet(Scratch):
             datasheet.mode_figures(x, specs)
 
 
-def write_sp(path, s21):
+def write_sp(path, s21, s11=0.1j):
     """A modes_sp sweep with S11 0.1j, S12 0.01, S22 -0.3 and S21 given as a function of f."""
     columns = {}
-    for key, z in (("s_1_1", 0.1j), ("s_2_1", None), ("s_1_2", 0.01), ("s_2_2", -0.3)):
+    for key, z in (("s_1_1", s11), ("s_2_1", None), ("s_1_2", 0.01), ("s_2_2", -0.3)):
         values = [complex(s21(f) if z is None else z) for f in SWEEP]
         columns[f"real({key})"] = [v.real for v in values]
         columns[f"imag({key})"] = [v.imag for v in values]
@@ -699,3 +715,33 @@ class Modes(Scratch):
         self.assertEqual(datasheet.number(-0.028416, "uA"), "-0.028")
         self.assertEqual(datasheet.number(1.93, "", "k_lg"), "1.9")
         self.assertEqual(datasheet.number(0.9871, "", "delta_lg"), "0.987")
+
+
+class LefPins(Scratch):
+    def test_known_pins(self):
+        size, pins = datasheet.read_lef_pins(os.path.join(CASES, "datasheet_small.lef"))
+        self.assertEqual(size, (40.0, 30.0))
+        self.assertEqual(pins, [("A", "INPUT", "SIGNAL", "Metal3", (0.0, 10.0, 4.0, 14.0)),
+                                ("VDD", "INOUT", "POWER", "TopMetal1", (20.0, 22.0, 36.0, 30.0))])
+
+    def test_missing_file(self):
+        with self.assertRaises(DataError):
+            datasheet.read_lef_pins(os.path.join(self.d, "none.lef"))
+
+    def test_pin_without_use(self):
+        with open(os.path.join(CASES, "datasheet_small.lef")) as stream:
+            text = stream.read().replace("    USE POWER ;\n", "")
+        path = os.path.join(self.d, "garbled.lef")
+        with open(path, "w") as stream:
+            stream.write(text)
+        with self.assertRaises(DataError):
+            datasheet.read_lef_pins(path)
+
+    def test_garbled_rect(self):
+        with open(os.path.join(CASES, "datasheet_small.lef")) as stream:
+            text = stream.read().replace("RECT 0.000 10.000", "RECT 0.000 1O.000")
+        path = os.path.join(self.d, "garbled.lef")
+        with open(path, "w") as stream:
+            stream.write(text)
+        with self.assertRaises(DataError):
+            datasheet.read_lef_pins(path)
