@@ -7,7 +7,8 @@ module lna_rnm_record_tb;
   int fd_in, fd_out, code, samples;
   string in_path, out_path;
 
-  lna_rnm dut (.rf_in(rf_in), .rf_out(rf_out), .vdd(vdd), .ibias(ibias));
+  // high gain, on
+  lna_rnm dut (.rf_in(rf_in), .rf_out(rf_out), .vdd(vdd), .ibias(ibias), .gs(1'b0), .en(1'b1));
 
   initial begin
     if (!$value$plusargs("rec_in=%s", in_path)) $fatal(1, "lna_rnm_record_tb: +rec_in=PATH missing");
