@@ -41,13 +41,13 @@ def log(msg):
 
 
 # ----------------------------------------------------------------------------- transistors
-def write_deck(d, header, netlist):
-    with open(os.path.join(ROOT, "benches", "model_fit.sp")) as fh:
+def write_deck(d, header, netlist, name="model_fit.sp"):
+    with open(os.path.join(ROOT, "benches", name)) as fh:
         lines = fh.read().splitlines()
     includes = [f".include {header}", f".include {netlist}",
                 f".include {os.path.join(ROOT, 'ip', 'ind_q10.sp')}",
                 f".include {os.path.join(ROOT, 'ip', 'lna.sp')}"]
-    path = os.path.join(d, "model_fit.sp")
+    path = os.path.join(d, name)
     with open(path, "w") as fh:
         fh.write("\n".join(lines[:1] + includes + lines[1:]) + "\n")
     return path
@@ -64,17 +64,19 @@ def check_spice_log(path):
                 raise BenchError(f"{path}: {line.strip()}")
 
 
-def run_transistors(d):
+def run_transistors(d, name="model_fit.sp"):
+    """One deck of benches/ on the core that signoff hands over, in d."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+    for var, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
         if not value or not os.path.isfile(value):
-            raise BenchError(f"{name} is not set to a file")
-    write_deck(d, header, netlist)
-    r = subprocess.run(["ngspice", "-b", "model_fit.sp", "-o", "model_fit.log"], cwd=d,
+            raise BenchError(f"{var} is not set to a file")
+    write_deck(d, header, netlist, name)
+    log_name = name[:-3] + ".log"
+    r = subprocess.run(["ngspice", "-b", name, "-o", log_name], cwd=d,
                        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     if r.returncode != 0:
-        raise BenchError(f"ngspice exited with {r.returncode}; see {d}/model_fit.log")
-    check_spice_log(os.path.join(d, "model_fit.log"))
+        raise BenchError(f"ngspice exited with {r.returncode}; see {d}/{log_name}")
+    check_spice_log(os.path.join(d, log_name))
 
 
 def netlist_description(path):
@@ -137,17 +139,22 @@ def compile_model(d):
     return vvp
 
 
-def run_model(vvp, params, out, samples, freq=6e9, amp=0.0, noise=False, vdd=1.2, ibias=100e-6,
-              seed=NOISE_SEED):
-    """One run of model/lna_rnm_tb.sv; returns rf_in and rf_out, one row a sample."""
-    if os.path.exists(out):
-        os.remove(out)
-    cmd = ["vvp", "-n", vvp, f"+lna_rnm_params={params}", f"+lna_rnm_noise={int(noise)}",
-           f"+lna_rnm_seed={seed}", f"+tb_freq={freq!r}", f"+tb_amp={amp!r}", f"+tb_vdd={vdd!r}",
-           f"+tb_ibias={ibias!r}", f"+tb_samples={samples}", f"+tb_out={out}"]
+def run_vvp(cmd):
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0 or "FATAL" in r.stdout or "ERROR" in r.stdout:
         raise BenchError(f"vvp exited with {r.returncode}: {(r.stdout + r.stderr).strip()}")
+    return r.stdout
+
+
+def run_model(vvp, params, out, samples, freq=6e9, amp=0.0, noise=False, vdd=1.2, ibias=100e-6,
+              seed=NOISE_SEED, gs=0, en=1):
+    """One run of model/lna_rnm_tb.sv in one mode; returns rf_in and rf_out, one row a sample."""
+    if os.path.exists(out):
+        os.remove(out)
+    run_vvp(["vvp", "-n", vvp, f"+lna_rnm_params={params}", f"+lna_rnm_noise={int(noise)}",
+             f"+lna_rnm_seed={seed}", f"+tb_freq={freq!r}", f"+tb_amp={amp!r}", f"+tb_vdd={vdd!r}",
+             f"+tb_ibias={ibias!r}", f"+tb_gs={gs}", f"+tb_en={en}", f"+tb_samples={samples}",
+             f"+tb_out={out}"])
     rows = rfmeas.read_table(out, 2)
     if len(rows) != samples:
         raise BenchError(f"{out}: {len(rows)} samples, expected {samples}")
@@ -155,18 +162,23 @@ def run_model(vvp, params, out, samples, freq=6e9, amp=0.0, noise=False, vdd=1.2
 
 
 def settle_samples(params):
-    """Samples for the slowest pole to decay by e^-15, at least one window."""
-    slowest = min(-p.real for p in params["poles"])
+    """Samples for the slowest pole of any state in the file to decay by e^-15, at least one
+    window."""
+    poles = list(params["poles"])
+    for mode in rnmfit.MODE_PREFIX:
+        poles += params[mode]["poles"] if mode in params else []
+    slowest = min(-p.real for p in poles)
     n = max(WINDOW, int(math.ceil(15 * params["fs_hz"] / slowest)))
     if n > MAX_SETTLE:
         raise BenchError(f"the slowest pole needs {n} samples to settle, more than {MAX_SETTLE}")
     return n
 
 
-def model_gain(vvp, params, out, f0, pin_dbm):
+def model_gain(vvp, params, out, f0, pin_dbm, gs=0, en=1):
     """Complex rf_out / rf_in of a tone of available power pin_dbm, over the last window."""
     amp = rfmeas.dbm_to_emf(pin_dbm) / 2
-    rows = run_model(vvp, params["path"], out, settle_samples(params) + WINDOW, f0, amp)
+    rows = run_model(vvp, params["path"], out, settle_samples(params) + WINDOW, f0, amp, gs=gs,
+                     en=en)
     x = rnmfit.tone_phasor(rows[-WINDOW:, 0], params["fs_hz"], f0)
     y = rnmfit.tone_phasor(rows[-WINDOW:, 1], params["fs_hz"], f0)
     if abs(x) == 0:
@@ -174,15 +186,16 @@ def model_gain(vvp, params, out, f0, pin_dbm):
     return y / x
 
 
-def model_p1db(vvp, params, out, pins, f0=6e9):
+def model_p1db(vvp, params, out, pins, f0=6e9, gs=0):
     # rf_out / rf_in is S21, so its square is the transducer gain
-    gains = [rfmeas.db20(abs(model_gain(vvp, params, out, f0, pin))) for pin in pins]
+    gains = [rfmeas.db20(abs(model_gain(vvp, params, out, f0, pin, gs))) for pin in pins]
     return rfmeas.p1db(pins, gains)
 
 
-def model_nf_db(vvp, params, out, s21_6g, samples=NOISE_SAMPLES):
+def model_nf_db(vvp, params, out, s21_6g, samples=NOISE_SAMPLES, gs=0):
     """1 + output noise density near 6 GHz / (|S21|^2 k T0 R0), in dB; no input, noise on."""
-    rows = run_model(vvp, params["path"], out, settle_samples(params) + samples, noise=True)
+    rows = run_model(vvp, params["path"], out, settle_samples(params) + samples, noise=True,
+                     gs=gs)
     density = rnmfit.noise_density(rows[-samples:, 1], params["fs_hz"], *NOISE_BAND,
                                    NOISE_SEGMENT)
     # the source's EMF is twice the incident wave
