@@ -263,11 +263,13 @@ module lna_rnm (
     want = !en ? PD : gs ? LG : HG;
     if (want == target) return;
     if (!loaded[want]) load_state(want);
-    if (target < 0) fade_ns = 0.0;
-    else if (want == PD) fade_ns = 0.0;
+    // A fall of en takes effect at once, since the transistors' fall is not fitted.
+    if (target < 0 || want == PD) fade_ns = 0.0;
     else if (target == PD) fade_ns = en_rise_ns;
     else if (want == LG) fade_ns = gs_rise_ns;
     else fade_ns = gs_fall_ns;
+    // A GS edge during a wake still waits for the rest of the wake.
+    if (want != PD && target != PD && weight[PD] * en_rise_ns > fade_ns) fade_ns = weight[PD] * en_rise_ns;
     for (int s = 0; s < STATES; s++) from_weight[s] = weight[s];
     target = want;
     fade_step = 0;
