@@ -7,7 +7,7 @@
 #   make results   rewrite the README's results table from the last sign-off runs
 #   make crossings [ONLY=NAME,NAME]   every crossing of process, supply, temperature and passives, outside CI
 #   make png       the layout picture doc/lna_core.png
-#   make model-params  the model's tt parameter file, from the extracted core
+#   make model-params  the model's tt parameter file with its modes, from the extracted core
 #   make sweeps    the model's longer records at tt and the extreme corners, outside CI (about 11 min)
 #   make datasheet [RUN=build/signoff]   doc/datasheet.md and its plots from the sign-off runs in RUN
 PYTHON ?= python3
@@ -82,9 +82,11 @@ results:
 crossings: core
 	$(PYTHON) crossings/run.py -j $(JOBS) $(if $(ONLY),--only $(ONLY))
 
+# high gain from the bench model, low gain, power-down and the mode times from model_modes
 model-params: core
-	signoff sim signoff/lna.toml model --corner tt --out build/model_params
-	cp build/model_params/spec/model/tt/lna_rnm.params model/lna_rnm_tt.params
+	signoff sim signoff/lna.toml model --corner tt --samples 0 --out build/model_params
+	signoff sim signoff/lna.toml model_modes --corner tt --samples 0 --out build/model_params_modes
+	$(PYTHON) model/rnmfit.py merge model/lna_rnm_tt.params build/model_params/spec/model/tt/lna_rnm.params build/model_params_modes/spec/model_modes/tt/lna_rnm.params
 
 sweeps: core
 	$(PYTHON) sweeps/run.py
