@@ -24,6 +24,9 @@ STATES = ("hg", "lg", "pd")
 PINS = {"hg": (0, 1), "lg": (1, 1), "pd": (0, 0)}
 # fewest poles first; a fit takes the first count that meets the bound and settles in time
 FIT_POLES = (8, 10, 12)
+# The low-gain fit with 8 poles can hold a real pole near 16 MHz of tiny residue, which would make
+# every run of the model wait 150 ns to settle; more poles then fit without it.
+FIT_SETTLE_SAMPLES = 4000
 BAND = (3.1e9, 10.6e9)
 BAND_SPACING = 100e6
 # 76 tones at -80 dBm each stay far below the tanh's knee
@@ -54,7 +57,7 @@ def fit_state(f, s21):
         d, poles, residues = rnmfit.vector_fit(f[sel], s21[sel], n)
         err = rnmfit.fit_error_db(f[sel], s21[sel], d, poles, residues)
         slowest = min(-p.real for p in poles)
-        if err <= model.FIT_BOUND_DB and 15 * model.FS_HZ / slowest <= model.MAX_SETTLE:
+        if err <= model.FIT_BOUND_DB and 15 * model.FS_HZ / slowest <= FIT_SETTLE_SAMPLES:
             return d, poles, residues, err
         tried.append(f"{n} poles: {err:.4f} dB, slowest pole {slowest:.4g} rad/s")
     raise FitError("no fit meets the bound and settles in time: " + "; ".join(tried))

@@ -185,6 +185,14 @@ class Fits(unittest.TestCase):
             self.assertEqual(rnmfit.pole_count(fp), want)
             self.assertLess(err, model.FIT_BOUND_DB)
 
+    def test_slow_pole_fails(self):
+        # a real pole at 100 Mrad/s takes 30000 samples to decay by e^-15, more than the limit
+        f = np.linspace(1e9, 20e9, 191)
+        h = rnmfit.response(f, 0.2, [complex(-0.8, 3.0) * GHZ, complex(-1e8, 0)],
+                            [complex(1.2, -0.7) * GHZ, complex(1e9, 0)])
+        with self.assertRaisesRegex(FitError, r"slowest pole 1e\+08"):
+            bench.fit_state(f, h)
+
     def test_bad_sweeps_fail(self):
         f = np.linspace(2e9, 20e9, 181)
         h = rnmfit.response(f, 0.2, [complex(-0.8, 3.0) * GHZ], [complex(1.2, -0.7) * GHZ])
