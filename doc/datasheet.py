@@ -28,6 +28,14 @@ MODEL_FIGURES = ["s21_err_db", "model_s21_3g1_db", "model_s21_6g_db", "model_s21
                  "model_nf_6g_db", "model_ip1db_dbm", "transistor_s21_3g1_db",
                  "transistor_s21_6g_db", "transistor_s21_10g6_db", "transistor_nf_6g_db",
                  "transistor_ip1db_dbm"]
+MODEL_MODE_FIGURES = ["s21_lg_err_db", "settle_margin_ns", "lg_fit_poles", "pd_fit_poles",
+                      "en_rise_ns", "gs_rise_ns", "gs_fall_ns",
+                      "transistor_wake_ns", "model_wake_ns", "transistor_settle_lg_ns", "model_settle_lg_ns",
+                      "transistor_settle_hg_ns", "model_settle_hg_ns"]
+MODEL_MODE_FIGURES += [f"{state}_{kind}_s21_6g_db" for state in ("hg", "lg", "pd") for kind in ("model", "transistor")]
+MODEL_MODE_FIGURES += [f"{state}_s21_band_err_db" for state in ("hg", "lg", "pd")]
+MODEL_MODE_FIGURES += [f"{state}_{kind}_{name}" for state in ("hg", "lg") for kind in ("model", "transistor")
+                       for name in ("nf_6g_db", "ip1db_dbm")]
 LABELS = {  # row: parameter, conditions
     "s21": ("S21", "lowest, 3.1-10.6 GHz"),
     "s11": ("S11", "highest, 3.1-10.6 GHz"),
@@ -74,6 +82,10 @@ LABELS = {  # row: parameter, conditions
     "startup_i_m2": ("Start-up, M2 current", "after the slow start"),
     "startup_i_m3": ("Start-up, follower current", "after the slow start"),
     "gs_settle": ("GS edge settling", "6 GHz envelope within 0.5 dB of the new mode, either edge"),
+    "nf_mismatch": ("Noise figure over 16 mismatch samples", "highest, 3.1-10.6 GHz, ss_hot"),
+    "pd_isolation": ("S21 in power-down", "highest, 3.1-10.6 GHz"),
+    "model_s21_lg": ("Model S21 error, low gain", "abs(model - transistors) at 6 GHz"),
+    "model_settle": ("Model settle time margin", "model minus transistors, least of EN rising and both GS edges"),
 }
 FURTHER = [  # figure printed by a bench (no row at every corner), label, unit, bench
     ("s21_ripple_db", "S21 ripple, highest minus lowest 3.1-10.6 GHz", "dB", "sp"),
@@ -530,13 +542,13 @@ def top_ports(root, commit):
 
 
 def model_ports(root, commit):
-    """Ports of lna_rnm in model/lna_rnm.sv at the run's commit, which must have no mode input."""
+    """Ports of lna_rnm in model/lna_rnm.sv at the run's commit, which must take both mode inputs."""
     match = re.search(r"(?s)module lna_rnm \((.*?)\);", block_file(root, commit, "model/lna_rnm.sv"))
     if not match:
         raise DataError(f"model/lna_rnm.sv at {commit}: no 'module lna_rnm (...);'")
     ports = [declaration.split()[-1] for declaration in match[1].split(",") if declaration.strip()]
-    if any(port.lower() in ("gs", "en") for port in ports):
-        raise DataError(f"model/lna_rnm.sv at {commit}: ports {ports} take a mode, which the model section does not describe")
+    if ports != ["rf_in", "rf_out", "vdd", "ibias", "gs", "en"]:
+        raise DataError(f"model/lna_rnm.sv at {commit}: ports {ports}, which the model section does not describe")
     return ports
 
 
@@ -878,23 +890,8 @@ def write_sheet(context):
 
     add(modes_section(c))
 
-    # model
     if not c["no_model"]:
-        add("## Real-number model\n")
-        add("The real-number model takes its parameters from the transistor benches at each corner and "
-            "is compared with the extracted transistors at the same corner. Figures marked model come "
-            "from the model, the others from the extracted core. The model's ports are "
-            f"{words(c['model_ports'])}, so it has no mode input, and it is fitted to high gain with "
-            f"EN = 1. Run: {x.where()}, commit {commit}.\n")
-        m = v["model"]
-        lines = []
-        for label, key, unit in (("S21 at 3.1 GHz", "s21_3g1_db", "dB"), ("S21 at 6 GHz", "s21_6g_db", "dB"),
-                                 ("S21 at 10.6 GHz", "s21_10g6_db", "dB"), ("Noise figure at 6 GHz", "nf_6g_db", "dB"),
-                                 ("Input P1dB at 6 GHz", "ip1db_dbm", "dBm")):
-            lines.append([label, "model", unit] + [f"{m[k]['model_' + key]:.2f}" for k in CORNERS])
-            lines.append([label, "extracted", unit] + [f"{m[k]['transistor_' + key]:.2f}" for k in CORNERS])
-        lines.append(["abs(model - transistors) S21 at 6 GHz", "model", "dB"] + [f"{m[k]['s21_err_db']:.5f}" for k in CORNERS])
-        add(table(["Figure", "Netlist", "Unit", *CORNERS], lines) + "\n")
+        add(model_section(c))
 
     add(views_section(c))
 
@@ -985,6 +982,94 @@ the table of the project's own rows above.
 
 {table(["Figure", "Unit", "Limit", *CORNERS, "Status"], lines)}
 """)
+
+
+def model_section(c):
+    x, m, mm = c["runs"]["lna"], c["figures"]["model"], c["figures"]["model_modes"]
+    ports = table(["Port", "Type", "Function"], [
+        ["rf_in", "real, input", "incident wave at RFIN, in volts across 50 ohm"],
+        ["rf_out", "real, output", "wave into a 50 ohm load at RFOUT"],
+        ["vdd", "real, input", "supply in volts; below 1.0 V the output is 0"],
+        ["ibias", "real, input", "reference current in amperes; below 50 uA the output is 0"],
+        ["gs", "logic, input", "1 = low gain, as the core's GS"],
+        ["en", "logic, input", "1 = on, 0 = power-down, as the core's EN"],
+    ])
+    states = table(["en", "gs", "State", "Keys", "Fitted from"], [
+        ["1", "0", "high gain", "fs_hz, d, sections, p/r pairs, nf_db, ip1db_dbm", "the bench model"],
+        ["1", "1", "low gain", "the same with lg_, and gs_rise_ns, gs_fall_ns", "the bench model_modes"],
+        ["0", "either", "power-down", "pd_d, pd_sections, pd_ p/r pairs, and en_rise_ns", "the bench model_modes"],
+    ])
+    lines = []
+    for label, key, unit in (("S21 at 3.1 GHz", "s21_3g1_db", "dB"), ("S21 at 6 GHz", "s21_6g_db", "dB"),
+                             ("S21 at 10.6 GHz", "s21_10g6_db", "dB"), ("Noise figure at 6 GHz", "nf_6g_db", "dB"),
+                             ("Input P1dB at 6 GHz", "ip1db_dbm", "dBm")):
+        lines.append([label, "model", unit] + [f"{m[k]['model_' + key]:.2f}" for k in CORNERS])
+        lines.append([label, "extracted", unit] + [f"{m[k]['transistor_' + key]:.2f}" for k in CORNERS])
+    lines.append(["abs(model - transistors) S21 at 6 GHz", "model", "dB"] + [f"{m[k]['s21_err_db']:.5f}" for k in CORNERS])
+    high = table(["Figure", "Netlist", "Unit", *CORNERS], lines)
+    lines = []
+    for label, key, unit, digits in (("S21 at 6 GHz, low gain", "lg_{}_s21_6g_db", "dB", 2),
+                                     ("S21 at 6 GHz, power-down", "pd_{}_s21_6g_db", "dB", 2),
+                                     ("Noise figure at 6 GHz, low gain", "lg_{}_nf_6g_db", "dB", 2),
+                                     ("Input P1dB at 6 GHz, low gain", "lg_{}_ip1db_dbm", "dBm", 2),
+                                     ("Wake after en rises", "{}_wake_ns", "ns", 1),
+                                     ("Settling after gs rises", "{}_settle_lg_ns", "ns", 2),
+                                     ("Settling after gs falls", "{}_settle_hg_ns", "ns", 2)):
+        for kind, netlist in (("model", "model"), ("transistor", "extracted")):
+            lines.append([label, netlist, unit] + [f"{mm[k][key.format(kind)]:.{digits}f}" for k in CORNERS])
+    for label, key in (("Largest abs(model - transistors) S21, 3.1-10.6 GHz, high gain", "hg_s21_band_err_db"),
+                       ("The same, low gain", "lg_s21_band_err_db"), ("The same, power-down", "pd_s21_band_err_db")):
+        lines.append([label, "model", "dB"] + [f"{mm[k][key]:.3f}" for k in CORNERS])
+    lines.append(["abs(model - transistors) S21 at 6 GHz, low gain", "model", "dB"] +
+                 [f"{mm[k]['s21_lg_err_db']:.5f}" for k in CORNERS])
+    lines.append(["Model settle time minus the transistors', least of the three changes", "model", "ns"] +
+                 [f"{mm[k]['settle_margin_ns']:.3f}" for k in CORNERS])
+    modes = table(["Figure", "Netlist", "Unit", *CORNERS], lines)
+    fades = table(["Fade", *CORNERS], [
+        [label] + [f"{mm[k][key]:.1f} ns" for k in CORNERS]
+        for label, key in (("en_rise_ns", "en_rise_ns"), ("gs_rise_ns", "gs_rise_ns"), ("gs_fall_ns", "gs_fall_ns"))])
+    return unwrap(f"""## Real-number model
+
+The real-number model (model/lna_rnm.sv) stands for the LNA from RFIN to RFOUT in the receiver's
+simulations. It samples rf_in at 200 GS/s, adds the input-referred noise of the state's NF,
+filters the sum with the state's fitted S21 (a rational function as parallel second-order
+sections), and limits the output with a tanh whose knee gives the state's IP1dB at 6 GHz.
+Power-down has the fitted S21 of the powered-down core, its isolation, and no noise. The model
+reads its parameter file at start (+lna_rnm_params=FILE, default model/lna_rnm_tt.params) and
+checks the keys of each state when that state is first selected, so a file with high gain only
+still runs a receiver that never steps its gain. An x or z on gs or en stops the simulation.
+
+{ports}
+
+{states}
+
+A change of state crossfades linearly from the old state's output to the new one's. Each fade
+is stretched so that the 6 GHz envelope enters 0.5 dB of the new gain no sooner than the
+extracted core's, which the model_settle row checks at every corner. The fades at each corner:
+
+{fades}
+
+The model's parameters at every corner come from its two command benches, which make their own
+transistor runs at that corner: the bench model fits high gain and judges the locked model_s21
+row, and the bench model_modes fits low gain and power-down and measures the times. `make
+model-params` merges the two at tt into model/lna_rnm_tt.params. Figures marked model come from
+the model in Icarus Verilog, the others from the extracted core. Run: {x.where()}, commit
+{c['commit_text']}.
+
+{high}
+
+{modes}
+
+The model's noise figure is measured from a record of 2^18 samples, so it reads 0.2 to 0.3 dB
+above its parameter, which is the transistors' NF. The model leaves out the following:
+
+- The powered-down state begins at once when en falls, because the transistors' fall is not measured.
+- The wake is measured into high gain and used for a wake into low gain too.
+- The crossfade is linear in amplitude, so only the time at which the envelope enters 0.5 dB
+  matches the transistors, not the envelope's shape.
+- The pins are read once a sample (5 ps).
+- Noise and compression are taken at 6 GHz only, and compression is a tanh with no phase.
+""") + "\n"
 
 
 def views_section(c):
@@ -1434,6 +1519,13 @@ def gather(args):
         for corner in CORNERS:
             agree(figures["model"][corner]["s21_err_db"], corner_value(x.values, "model_s21", corner),
                   f"model S21 error at {corner}")
+        figures["model_modes"] = {corner: read_figures(os.path.join(x.data("model_modes", corner), "command.log"),
+                                                       MODEL_MODE_FIGURES) for corner in CORNERS}
+        for corner in CORNERS:
+            agree(figures["model_modes"][corner]["s21_lg_err_db"], corner_value(x.values, "model_s21_lg", corner),
+                  f"model low-gain S21 error at {corner}")
+            agree(figures["model_modes"][corner]["settle_margin_ns"], corner_value(x.values, "model_settle", corner),
+                  f"model settle margin at {corner}")
 
     drc = core.report["checks"].get("drc", {}).get("items", [])
     lvs = [item for item in core.report["checks"].get("lvs", {}).get("items", []) if item["name"] == "lna_core"]

@@ -303,16 +303,16 @@ class Commit(Scratch):
     def test_model_ports(self):
         os.makedirs(os.path.join(self.d, "model"))
         header = "module lna_rnm (\n  input  real rf_in,\n  output real rf_out,\n  input  real vdd,\n  input  real ibias{}\n);\n"
-        for extra in ("", ",\n  input  logic gs"):
+        for extra in (",\n  input  logic gs,\n  input  logic en", "", ",\n  input  logic gs", ",\n  input  logic en,\n  input  logic gs"):
             with open(os.path.join(self.d, "model", "lna_rnm.sv"), "w") as stream:
                 stream.write("// model\n" + header.format(extra) + "endmodule\n")
             git_commit(self.d, "model/lna_rnm.sv")
             commit = datasheet.git(self.d, "rev-parse", "HEAD").strip()
-            if extra:
+            if extra == ",\n  input  logic gs,\n  input  logic en":
+                self.assertEqual(datasheet.model_ports(self.d, commit), ["rf_in", "rf_out", "vdd", "ibias", "gs", "en"])
+            else:
                 with self.assertRaises(DataError):
                     datasheet.model_ports(self.d, commit)
-            else:
-                self.assertEqual(datasheet.model_ports(self.d, commit), ["rf_in", "rf_out", "vdd", "ibias"])
 
     def test_top_ports(self):
         with self.assertRaises(DataError):
@@ -467,6 +467,11 @@ def bench_data(spec, name):
         post(folder, figures, "command.log")
         out[("model", corner)] = figures
 
+        folder = bench_folder(spec, "model_modes", corner)
+        figures = {key: 2.0 + 0.1 * n for key in datasheet.MODEL_MODE_FIGURES}
+        post(folder, figures, "command.log")
+        out[("model_modes", corner)] = figures
+
         folder = bench_folder(spec, "modes_sp", corner)
         columns = {}
         for mode, s21 in (("hg", gain), ("lg", 1.0 + 0.05 * n)):
@@ -531,6 +536,8 @@ class Sheet(Scratch):
                       f"{20 * math.log10(1.05):.2f} |", sheet)
         self.assertNotIn("The drawing has changed since", sheet)
         self.assertLess(sheet.index("## Real-number model"), sheet.index("## Views"))
+        self.assertIn("| Settling after gs falls | extracted | ns | 2.00 | 2.10 | 2.20 | 2.30 | 2.40 |", sheet)
+        self.assertIn("| gs | logic, input | 1 = low gain, as the core's GS |", sheet)
         self.assertIn("| VDD | power | inout | TopMetal1 | 20, 22 to 36, 30 |", sheet)
         self.assertIn("CLASS BLOCK of 40 by 30 um", sheet)
         # power-down: S11 of 0.95 is -0.45 dB; the highest S21, 0.001 * 2.59 * 1.4 at ff_cold_low, is -48.8 dB
