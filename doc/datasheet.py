@@ -601,8 +601,10 @@ def number(value, unit, row=""):
         return f"{value:.3f}"
     if row in ("k", "k_lg"):
         return f"{value:.1f}"
-    if row == "model_s21":
+    if row in ("model_s21", "model_s21_lg"):
         return f"{value:.5f}"
+    if row == "model_settle":
+        return f"{value:.3f}"
     if unit == "mV":
         return f"{value:.0f}"
     if unit == "uA":
@@ -1060,8 +1062,10 @@ the model in Icarus Verilog, the others from the extracted core. Run: {x.where()
 
 {modes}
 
-The model's noise figure is measured from a record of 2^18 samples, so it reads 0.2 to 0.3 dB
-above its parameter, which is the transistors' NF. The model leaves out the following:
+The model's noise figure is its parameter, the transistors' NF. The bench model_modes measures it
+from a record of 2^18 samples with the same seed at every corner, and that record reads 0.3 dB
+high at each, while the bench model's 2^20 samples read within 0.05 dB. The model leaves out the
+following:
 
 - The powered-down state begins at once when en falls, because the transistors' fall is not measured.
 - The wake is measured into high gain and used for a wake into low gain too.

@@ -316,3 +316,57 @@ results table holds. ``make crossings`` was not run on the core with the modes.
        at 1, and startup_i_m1, _m2 and _m3 hold them within 15 % of 3.0, 5.0 and 5.8 mA
      - CI: startup_dev below 0.001 % at every corner; M1 2.77-3.05 mA, M2 4.70-5.25 mA, follower
        5.30-6.26 mA over the five corners (extracted)
+
+Review of the model's modes and the views
+-----------------------------------------
+
+The findings R36, R37 and R42, which belong to the schematic view, the noise over mismatch and
+the model's modes. Unless a row says otherwise, "CI" is the CI run of commit 2d5561f
+(``.ci/run`` in a clean clone with an empty HOME): ``signoff run`` of signoff/lna.toml
+(extracted core), of signoff/lna_schematic.toml (schematic) and of signoff/lna_core.toml, then
+``make compare`` and the Touchstone read-back, whose figures the README's results table and the
+datasheet hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 25 37
+
+   * - #
+     - sev.
+     - finding
+     - fix, or reason for none
+     - shown by
+   * - R36
+     - medium
+     - the schematic view counts the wiring twice, and F21 names the wrong cause
+     - every MOS of the block files takes pre_layout = 0, as the extraction writes them;
+       layout/wireloads.py writes each net's capacitance to ground and its couplings of 0.5 fF
+       or more from Magic's netlist into ip/lna_wires.sp, each scaled by cap_cpara (nets between
+       blocks in lna_core, each block's own nets in that block), and the hand estimates are gone.
+       F21 is corrected and F36 records the cause: pre_layout = 1 alone cost 3.9 dB of S21 at
+       ff_hot, and the old estimates were too small rather than counted twice. The low-gain NF
+       stays apart by the RF model's gate resistance per instance (F37)
+     - CI: ``make compare`` prints the schematic within +0.06 to +0.25 dB of the extracted core in
+       S21, +0.08 to +0.09 dB in NF and +0.05 to +0.08 dB in IP1dB at the five corners, with the
+       include checked against the extraction; the schematic's s21 (9.32 dB), s21_mismatch
+       (9.10 dB), nf (5.98 dB) and step_6g (10.39 dB) rows are met, and nf_lg (15.17 dB at
+       ff_hot, extracted 14.97 dB) stays in signoff/pending
+   * - R37
+     - medium
+     - the tightest row has no mismatch view, and the mode devices land on it
+     - an own row, nf_mismatch: NF over 3.1-10.6 GHz over 16 mismatch samples at ss_hot, at most
+       6 dB, on the extracted core
+     - CI: nf_mismatch met, 5.83-5.92 dB over the 16 samples (5.92 dB at sample 4)
+   * - R42
+     - high
+     - the model's mode timing and fits would need other benches' results, and could void the
+       locked model row
+     - the bench model is unchanged and fits high gain alone; the command bench model_modes makes
+       its own transistor runs through $SIGNOFF_NETLIST at every locked corner (sp in the three
+       states, noise and compression in both gains, one transient of the wake and both GS edges
+       under a 6 GHz tone), fits low gain and power-down, and stretches each crossfade so the
+       model settles no sooner than the transistors; the model checks a state's keys when that
+       state is first selected and stops on x or z at gs or en
+     - CI: model_s21 0.00061 dB at most, as before; model_s21_lg 0.00097 dB at most;
+       model_settle 0.267 ns or more at the five corners; unit tests of a missing mode key and of
+       x on gs and en in tests/test_model_modes.py

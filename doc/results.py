@@ -139,7 +139,7 @@ def table(runs):
             if not any((row, c) in got for c in CORNERS):
                 continue
             shown = AIMS[row] if row in FIGURES and row not in judged else limit
-            fmt = "{:.3f}" if row == "delta" else "{:.5f}" if row == "model_s21" else "{:.3f}" if row == "model_s21_lg" else "{:.2f}"
+            fmt = "{:.3f}" if row == "delta" else "{:.5f}" if row == "model_s21" else "{:.5f}" if row == "model_s21_lg" else "{:.3f}" if row == "model_settle" else "{:.2f}"
             cells = [fmt.format(got[(row, c)]) if (row, c) in got else "-" for c in CORNERS]
             u = f" {unit}" if unit else ""
             lines.append(f"| {text} | {shown}{u} | {name} | " + " | ".join(cells) + " |")
