@@ -1136,11 +1136,11 @@ judged by the pd_isolation row.
 
 The block files' transistors take pre_layout = 0, as the extraction writes them, and each net
 carries the wire loads that the extraction finds for it, scaled by cap_cpara like the extracted
-core (F36). The table gives the schematic's figures beside the extracted core's, from {s.where()}
+core (F30). The table gives the schematic's figures beside the extracted core's, from {s.where()}
 and {x.where()}, commit {c['commit_text']}. The aims on the difference are 0.5 dB for S21 and
 IP1dB and 0.2 dB for NF. {fit} The schematic reads a little more noise because the kit's RF model
 gives each instance one gate resistance, and the block files write M1 and the dump units as
-2-finger devices where the extraction writes each finger alone (F37).
+2-finger devices where the extraction writes each finger alone (F31).
 
 {table(["Figure", "Netlist", *CORNERS, "Largest difference", "Aim"], compare_rows)}
 """)
@@ -1320,7 +1320,7 @@ The core is drawn with the RF nets short on the top metals, next to their coil p
 first drawing lost 4 dB of S21 at ss_hot to wide Metal3 runs (F12). The extracted core has
 {corner_value(x.values, 's21', 'ss_hot'):.2f} dB of lowest S21 at ss_hot against
 {corner_value(s.values, 's21', 'ss_hot'):.2f} dB on the schematic, whose transistors take the
-extraction's pre_layout = 0 and whose wire loads per net are taken from the extraction (F36). The input P1dB at ff_cold_low is
+extraction's pre_layout = 0 and whose wire loads per net are taken from the extraction (F30). The input P1dB at ff_cold_low is
 {corner_value(x.values, 'p1db', 'ff_cold_low'):.2f} dBm extracted against
 {corner_value(s.values, 'p1db', 'ff_cold_low'):.2f} dBm on the schematic.
 """)

@@ -119,7 +119,7 @@ R_D2, XRR and the coils, and the second table below gives the present figures.
      - high
      - removing wire loads for LVS would drop them from simulation
      - layout/lvs_netlist.py writes the LVS netlist without the wire loads (the cparasitic
-       estimates then, the instances of the extraction's loads in ip/lna_wires.sp since F36);
+       estimates then, the instances of the extraction's loads in ip/lna_wires.sp since F30);
        the block files keep them
      - LVS match in signoff/lna_core.toml; schematic runs keep the loads
    * - R19
@@ -343,9 +343,9 @@ datasheet hold.
        layout/wireloads.py writes each net's capacitance to ground and its couplings of 0.5 fF
        or more from Magic's netlist into ip/lna_wires.sp, each scaled by cap_cpara (nets between
        blocks in lna_core, each block's own nets in that block), and the hand estimates are gone.
-       F21 is corrected and F36 records the cause: pre_layout = 1 alone cost 3.9 dB of S21 at
+       F21 is corrected and F30 records the cause: pre_layout = 1 alone cost 3.9 dB of S21 at
        ff_hot, and the old estimates were too small rather than counted twice. The low-gain NF
-       stays apart by the RF model's gate resistance per instance (F37)
+       stays apart by the RF model's gate resistance per instance (F31)
      - CI: ``make compare`` prints the schematic within +0.06 to +0.25 dB of the extracted core in
        S21, +0.08 to +0.09 dB in NF and +0.05 to +0.08 dB in IP1dB at the five corners, with the
        include checked against the extraction; the schematic's s21 (9.32 dB), s21_mismatch
@@ -362,8 +362,8 @@ datasheet hold.
      - the model's mode timing and fits would need other benches' results, and could void the
        locked model row
      - the bench model is unchanged and fits high gain alone; the command bench model_modes makes
-       its own transistor runs through $SIGNOFF_NETLIST at every locked corner (sp in the three
-       states, noise and compression in both gains, one transient of the wake and both GS edges
+       its own transistor runs through $SIGNOFF_NETLIST at every locked corner (an ac sweep of S21
+       in the three states, noise and compression in both gains, one transient of the wake and both GS edges
        under a 6 GHz tone), fits low gain and power-down, and stretches each crossfade so the
        model settles no sooner than the transistors; the model checks a state's keys when that
        state is first selected and stops on x or z at gs or en

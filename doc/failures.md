@@ -2,7 +2,7 @@
 
 Each failure met while designing, with its cause and its fix. Figures are from ngspice on the
 schematic at the corner named: kit models with their pre-layout overlaps and estimated wire
-loads up to F35, and from F36 on the extraction's pre_layout = 0 and wire loads.
+loads up to F29, and from F30 on the extraction's pre_layout = 0 and wire loads.
 
 ## F1. The follower's gate could not sit at 0.9 V
 - Seen: a first cut of the buffer (lna_sf) with G3 at 0.9 V left S3 at about 0.24 V, and M4
@@ -135,6 +135,8 @@ All on the schematic, `signoff sim signoff/lna_schematic.toml BENCH --corner COR
   against 9.08 dB at ss_hot in the CI run of commit 6e6141d), so the schematic column stays
   the cautious one for gain. Its compression point does not: -19.39 dBm against -21.25 dBm at
   ff_cold_low (F14).
+- Superseded by F30: the block files now take pre_layout=0, as the extraction does, so the
+  extracted loads are counted once and replace the estimates.
 
 ## F14. The extracted core compresses early at ff_cold_low (mended, F18)
 All on the extracted core, `signoff sim signoff/lna.toml p1db --corner ff_cold_low`.
@@ -256,7 +258,7 @@ that change.
   the figure is -16.44 dB at ff_cold on the extracted core, and M1 keeps 88 mV over VDSAT at
   ff_hot on the schematic.
 
-## F21. The schematic reads the wide M2 far below the drawing (mended, F36)
+## F21. The schematic reads the wide M2 far below the drawing (mended, F30)
 - Seen (`signoff run signoff/lna_schematic.toml`, commit 6453c5b): on the block files S21 is
   7.51 dB at ff_hot (at 10.6 GHz) and 7.84 dB at ss_hot, 7.65 dB over the 16 mismatch samples
   at ss_hot, and NF 6.03 dB at ss_hot. The extracted core of the same circuit reads 9.25 dB or
@@ -264,7 +266,7 @@ that change.
   against 6.2 dB extracted.
 - Cause as first written, and wrong: the kit's pre_layout=1 and the block files' wire-load
   estimates counted the wiring twice, most at D1 with the wide M2. The estimates were no
-  double count. They were too small, and pre_layout=1 alone made the gap (F36).
+  double count. They were too small, and pre_layout=1 alone made the gap (F30).
 - Cause: every MOS of the block files ran at the kit's default pre_layout=1, whose longer gate
   overlap and finger fringe cost 3.9 dB of S21 at ff_hot at 10.6 GHz. M2 alone costs 2.4 dB,
   as its larger input capacitance at G2 sits on D1 through C_c1 (the common-gate stage's own
@@ -279,8 +281,8 @@ that change.
 - Attempt 3, the block files' wire-load estimates on D1, D1T, G2, D2 and D2T left out (35 fF,
   scratch): 8.35 dB at ff_hot and NF 5.97 dB at ss_hot. We kept the estimates, because they
   are the schematic's cautious view of the wiring, not a figure to be fitted.
-- Status: mended in the schematic view (F36), whose S21, S21 over mismatch, NF and gain-step
-  rows are met. Its low-gain NF stays open (F37). The coils were never changed for it.
+- Status: mended in the schematic view (F30), whose S21, S21 over mismatch, NF and gain-step
+  rows are met. Its low-gain NF stays open (F31). The coils were never changed for it.
 
 ## F22. The planted L_D2 slip stopped failing its row
 - Seen (faults check of `signoff run signoff/lna.toml` on the first cut of the mend with the
@@ -395,7 +397,7 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
 - Fix: the pd_nodes bench in signoff/lna_schematic.toml lists pd_nodes_mv in as_printed. In the
   CI run of 654042f the row reads 0.035 mV at most, and the fault fails it with 126.8-237.5 mV.
 
-## F36. The schematic view at the extraction's pre_layout and wiring
+## F30. The schematic view at the extraction's pre_layout and wiring
 - Seen (scratch copies of the sp deck of `signoff sim signoff/lna_schematic.toml sp --corner
   ff_hot` on commit f098a76, lowest S21 at 10.6 GHz): 9.81 dB with every MOS at pre_layout=0
   and the wire loads of the extraction, against 9.56 dB on the extracted core. With every MOS
@@ -403,7 +405,8 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
   9.07 dB, on M3 and M4 alone 8.91 dB. Without any wire load 12.57 dB, and with the old
   estimates in place of the extracted loads 11.42 dB.
 - Cause: the drawn wiring costs 2.75 dB there and the estimates only 1.15 dB. They missed the
-  10.7 fF between D1 and SRC1, and put 20 fF on SRC1 where the drawing has 34 fF. The 3.9 dB of pre_layout=1 hid that.
+  10.7 fF between D1 and SRC1, and put 20 fF on SRC1 where the drawing has 34 fF. The 3.9 dB
+  of pre_layout=1 hid that.
 - Fix: the block files' MOS carry pre_layout=0. `layout/wireloads.py` writes every net's
   capacitance to ground and its couplings of 0.5 fF or more into ip/lna_wires.sp, from Magic's
   netlist (`make wires`), each capacitor scaled by cap_cpara as in the extracted core. Nets
@@ -418,7 +421,7 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
   (about 1.8 times the block files' drain and source area), and they sit on DC nets behind
   5 pF filters, so they were not taken.
 
-## F37. The schematic's low-gain noise figure reads the RF model's gate resistance (open)
+## F31. The schematic's low-gain noise figure reads the RF model's gate resistance (open)
 - Seen (signoff sim of noise_lg on the schematic, commit f098a76): NF in low gain 15.02 dB at
   ss_hot and 15.17 dB at ff_hot, both at 10.6 GHz, against 15 dB. The extracted core reads
   14.83 and 14.97 dB.
@@ -430,3 +433,13 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
 - Status: the block files keep the units as drawn. Which of the two netlists the silicon
   follows is not settled here, and the extracted core's 0.03 dB of margin at ff_hot rests on
   the extraction's reading.
+
+## F32. The model's low-gain fit held a slow pole
+- Seen (`signoff sim signoff/lna.toml model_modes` at ss_hot, ff_cold and ff_cold_low, on the
+  first cut of the bench): the 8-pole vector fit of low-gain S21 met its 0.1 dB bound but held
+  a real pole near 16 MHz with a tiny residue. Every run of the model then waited about 150 ns
+  for that pole to settle, about 30 s more a corner.
+- Cause: the fit band starts at 1 GHz, so nothing there pins a pole far below it, and the
+  bench's wait follows the slowest pole of any state in the file.
+- Fix: each state takes the fewest of 8, 10 or 12 poles that meet 0.1 dB and decay by e^-15
+  within 20 ns (4000 samples); low gain takes 10 at tt. A state with no such fit fails the bench.
