@@ -239,9 +239,9 @@ tied to VSS failed step_6g with 3.82 dB at ff_hot, the mirror's feed left on in 
 failed pd_current with 53.8 uA at ff_hot, M4's copy clamp left out failed pd_nodes (schematic)
 with 237.9 mV at ff_cold_low, and the via left out of the mirror's VDD tap failed LVS. The lef
 check of lna_core passed, and the 15 Touchstone files read back to every printed digit. That
-run, whose `make test` runs the three configurations side by side, took 1477 s on 8 cores. The CI run of
-035356d, after the review's text mends, gave the same figures (every values.csv equal) in
-1346 s, and `doc/datasheet.md` is written from it.
+run, whose `make test` runs the three configurations side by side, took 1477 s on 8 cores.
+The CI run of 035356d, after the review's text mends, gave the same figures (every values.csv
+equal) in 1346 s, and `doc/datasheet.md` is written from it.
 
 ## Layout of the sources
 
