@@ -85,7 +85,7 @@ LABELS = {  # row: parameter, conditions
     "nf_mismatch": ("Noise figure over 16 mismatch samples", "highest, 3.1-10.6 GHz, ss_hot"),
     "pd_isolation": ("S21 in power-down", "highest, 3.1-10.6 GHz"),
     "model_s21_lg": ("Model S21 error, low gain", "abs(model - transistors) at 6 GHz"),
-    "model_settle": ("Model settle time margin", "model minus transistors, least of EN rising and both GS edges"),
+    "model_settle": ("Model settle time margin", "model minus transistors, least of EN rising into high gain and both GS edges"),
 }
 FURTHER = [  # figure printed by a bench (no row at every corner), label, unit, bench
     ("s21_ripple_db", "S21 ripple, highest minus lowest 3.1-10.6 GHz", "dB", "sp"),
@@ -836,10 +836,12 @@ def write_sheet(context):
         ["L_D1", "D1T, D1", f"{coils['L_D1']:g}", "peaking of the common-gate load"],
         ["L_D2", "D2T, D2", f"{coils['L_D2']:g}", "peaking of the gain stage, near 10 GHz"],
     ]) + "\n")
-    add("The limits hold at five corners, which bound this amplifier:\n")
+    add("The limits hold at five corners, which bound this amplifier in high gain:\n")
     add(table(["Corner", "Process", "VDD (V)", "Temperature (C)", "rppd, cap_cmim", "Binds"], [
         [k["name"], k["process"], f"{k['vdd']:g}", f"{k['temp']:g}", k.get("res", "typical"), CORNER_ROLE[k["name"]]]
         for k in c["corners"]]) + "\n")
+    add("In low gain the noise figure is highest at ss, 1.14 V, 85 C with typical or wcs rppd and "
+        "cap_cmim, where it misses 15 dB (see Known limits).\n")
 
     # electrical characteristics
     add("## Electrical characteristics\n")
@@ -1045,9 +1047,10 @@ still runs a receiver that never steps its gain. An x or z on gs or en stops the
 
 {states}
 
-A change of state crossfades linearly from the old state's output to the new one's. Each fade
-is stretched so that the 6 GHz envelope enters 0.5 dB of the new gain no sooner than the
-extracted core's, which the model_settle row checks at every corner. The fades at each corner:
+A change of state crossfades linearly from the old state's output to the new one's. The GS fades
+and the wake into high gain are stretched so that the 6 GHz envelope enters 0.5 dB of the new
+gain no sooner than the extracted core's, which the model_settle row checks at every corner.
+The fades at each corner:
 
 {fades}
 
@@ -1068,7 +1071,8 @@ high at each, while the bench model's 2^20 samples read within 0.05 dB. The mode
 following:
 
 - The powered-down state begins at once when en falls, because the transistors' fall is not measured.
-- The wake is measured into high gain and used for a wake into low gain too.
+- The wake is measured into high gain and used for a wake into low gain too, so after en rises
+  the model reaches its low gain sooner than the transistors do.
 - The crossfade is linear in amplitude, so only the time at which the envelope enters 0.5 dB
   matches the transistors, not the envelope's shape.
 - The pins are read once a sample (5 ps).

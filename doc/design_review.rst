@@ -321,11 +321,11 @@ Review of the model's modes and the views
 -----------------------------------------
 
 The findings R36, R37 and R42, which belong to the schematic view, the noise over mismatch and
-the model's modes. Unless a row says otherwise, "CI" is the CI run of commit 2d5561f
-(``.ci/run`` in a clean clone with an empty HOME): ``signoff run`` of signoff/lna.toml
-(extracted core), of signoff/lna_schematic.toml (schematic) and of signoff/lna_core.toml, then
-``make compare`` and the Touchstone read-back, whose figures the README's results table and the
-datasheet hold.
+the model's modes, and the case 4-1 found after them. Unless a row says otherwise, "CI" is the
+CI run of commit 2d5561f (``.ci/run`` in a clean clone with an empty HOME): ``signoff run`` of
+signoff/lna.toml (extracted core), of signoff/lna_schematic.toml (schematic) and of
+signoff/lna_core.toml, then ``make compare`` and the Touchstone read-back, whose figures the
+README's results table and the datasheet hold.
 
 .. list-table::
    :header-rows: 1
@@ -370,3 +370,9 @@ datasheet hold.
      - CI: model_s21 0.00061 dB at most, as before; model_s21_lg 0.00097 dB at most;
        model_settle 0.267 ns or more at the five corners; unit tests of a missing mode key and of
        x on gs and en in tests/test_model_modes.py
+   * - 4-1
+     - medium
+     - low-gain NF misses 15 dB at ss, 1.14 V, 85 C with typical or wcs passives; the model
+       wakes into low gain before the transistors
+     - none; the datasheet and pending (crossings_modes) state both
+     - extracted runs outside CI

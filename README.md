@@ -188,6 +188,7 @@ Every crossing of process, supply, temperature and passives was run once (`make 
 commit 6453c5b, before the modes), with the RF benches on the extracted core and headroom on the
 schematic. The table is `doc/crossings.md`, and no figure there misses its limit. `make
 crossings` now runs the mode benches too, but it has not been run on the core with the modes.
+The low-gain noise figure misses 15 dB at ss, 1.14 V, 85 C with typical or wcs passives.
 
 Stage currents at tt (schematic, headroom bench of the same run): M1 2.96 mA, M2 4.95 mA, M3 5.81 mA, set by
 the mirror from IBIAS. They depart from the statement of work's first budget (2.0, 2.5 and

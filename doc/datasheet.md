@@ -52,7 +52,7 @@ The four coils are placed outside the core. Each is modelled as its inductance i
 | L_D1 | D1T, D1 | 3.4 | peaking of the common-gate load |
 | L_D2 | D2T, D2 | 1.6 | peaking of the gain stage, near 10 GHz |
 
-The limits hold at five corners, which bound this amplifier:
+The limits hold at five corners, which bound this amplifier in high gain:
 
 | Corner | Process | VDD (V) | Temperature (C) | rppd, cap_cmim | Binds |
 |---|---|---|---|---|---|
@@ -61,6 +61,8 @@ The limits hold at five corners, which bound this amplifier:
 | ff_hot | ff | 1.14 | 85 | wcs | least input-stage headroom, slowest RCs |
 | ff_cold | ff | 1.26 | -40 | bcs | highest gain at 1.26 V, stability, supply rejection |
 | ff_cold_low | ff | 1.14 | -40 | bcs | highest gain at 1.14 V, compression |
+
+In low gain the noise figure is highest at ss, 1.14 V, 85 C with typical or wcs rppd and cap_cmim, where it misses 15 dB (see Known limits).
 
 ## Electrical characteristics
 
@@ -123,7 +125,7 @@ The project holds itself to rows beyond the specification. Gain flatness is judg
 | Start-up, follower current | after the slow start | 4.93 to 6.67 | mA | extracted | 5.30 (ss_hot) | 5.81 | 6.26 (ff_cold) | met |
 | GS edge settling | 6 GHz envelope within 0.5 dB of the new mode, either edge | <= 50 | ns | extracted | 11.42 (ff_cold) | 14.41 | 15.01 (ff_hot) | met |
 | Model S21 error, low gain | abs(model - transistors) at 6 GHz | <= 1 | dB | extracted | 0.00001 (tt) | 0.00001 | 0.00097 (ff_hot) | met |
-| Model settle time margin | model minus transistors, least of EN rising and both GS edges | >= 0 | ns | extracted | 0.267 (ff_cold_low) | 0.269 | 0.274 (ff_hot) | met |
+| Model settle time margin | model minus transistors, least of EN rising into high gain and both GS edges | >= 0 | ns | extracted | 0.267 (ff_cold_low) | 0.269 | 0.274 (ff_hot) | met |
 | M1 VDS - VDSAT | after power-up | >= 50 | mV | schematic | 81 (ff_hot) | 247 | 361 (ff_cold) | met |
 | M2 VDS - VDSAT | after power-up | >= 50 | mV | schematic | 365 (ff_hot) | 479 | 555 (ff_cold) | met |
 | M3 VDS - VDSAT | after power-up | >= 50 | mV | schematic | 417 (ff_hot) | 508 | 523 (ss_hot) | met |
@@ -223,7 +225,7 @@ The real-number model (model/lna_rnm.sv) stands for the LNA from RFIN to RFOUT i
 | 1 | 1 | low gain | the same with lg_, and gs_rise_ns, gs_fall_ns | the bench model_modes |
 | 0 | either | power-down | pd_d, pd_sections, pd_ p/r pairs, and en_rise_ns | the bench model_modes |
 
-A change of state crossfades linearly from the old state's output to the new one's. Each fade is stretched so that the 6 GHz envelope enters 0.5 dB of the new gain no sooner than the extracted core's, which the model_settle row checks at every corner. The fades at each corner:
+A change of state crossfades linearly from the old state's output to the new one's. The GS fades and the wake into high gain are stretched so that the 6 GHz envelope enters 0.5 dB of the new gain no sooner than the extracted core's, which the model_settle row checks at every corner. The fades at each corner:
 
 | Fade | tt | ss_hot | ff_hot | ff_cold | ff_cold_low |
 |---|---|---|---|---|---|
@@ -272,7 +274,8 @@ The model's parameters at every corner come from its two command benches, which 
 The model's noise figure is its parameter, the transistors' NF. The bench model_modes measures it from a record of 2^18 samples with the same seed at every corner, and that record reads 0.3 dB high at each, while the bench model's 2^20 samples read within 0.05 dB. The model leaves out the following:
 
 - The powered-down state begins at once when en falls, because the transistors' fall is not measured.
-- The wake is measured into high gain and used for a wake into low gain too.
+- The wake is measured into high gain and used for a wake into low gain too, so after en rises
+  the model reaches its low gain sooner than the transistors do.
 - The crossfade is linear in amplitude, so only the time at which the envelope enters 0.5 dB
   matches the transistors, not the envelope's shape.
 - The pins are read once a sample (5 ps).
@@ -407,7 +410,7 @@ These are the entries of the project's pending list at commit 035356d, which CI 
 Parts not built yet, and cases open outside the locked corners:
 
 - aims: aims of the gain mend not reached, none of them a row (make crossings on commit 6453c5b, extracted, before the modes): at the worst crossing S21 8.98 dB (aim 9.5), NF 5.86 dB (aim 5.5) and IP1dB -18.08 dBm (aim -18); S22 -5.6 dB at ff_cold (aim -8); supply power 17.02 mW at tt (aim 12, limit 20), now 17.73 mW with the modes (CI run of commit 2d5561f).
-- crossings_modes: make crossings holds the mode benches but has not been run on the core with the modes: pd_current at ff, 1.26 V, 85 C and wake and gs_settle at every RC crossing (design review R32) are not yet seen, nor headroom on the schematic view at pre_layout = 0 with its extracted wire loads.
+- crossings_modes: The low-gain noise figure misses 15 dB at 10.6 GHz at ss, 1.14 V, 85 C with rppd and cap_cmim typical or wcs (extracted). make crossings holds the mode benches but has not been run on the core with the modes: pd_current at ff, 1.26 V, 85 C and wake and gs_settle at every RC crossing (design review R32) are not yet seen, nor headroom on the schematic view at pre_layout = 0 with its extracted wire loads.
 - lna_ctrl: the control port that drives GS and EN (a three-wire serial port into the mode register, on the baseband's supply), its flow on the kit's standard cells, its faults and the mixed-signal bench on the extracted core are not built yet.
 - kit_notes_wiring: the kit notes say that a schematic which adds its own wire loads at the kit's default pre_layout counts the wiring twice; F30 found otherwise (the estimates were too small, and pre_layout = 1 alone made the gap), and the notes are not the project's to edit.
 
