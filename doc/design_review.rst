@@ -373,6 +373,6 @@ README's results table and the datasheet hold.
    * - 4-1
      - medium
      - low-gain NF misses 15 dB at ss, 1.14 V, 85 C with typical or wcs passives; the model
-       wakes into low gain before the transistors
-     - none; the datasheet and pending (crossings_modes) state both
-     - extracted runs outside CI
+       wakes into low gain too early
+     - none; datasheet and pending state both
+     - extracted runs outside CI (commit a14001a's message)
