@@ -1,10 +1,12 @@
 # watchband-lna
 #   make sim       the main job at the typical corner: the function bench (power-up, 6 GHz tone)
-#   make test      unit tests, the drawn core built and extracted, the list of what is not met
-#                  or built yet (signoff/pending), then `signoff run` whole on each configuration,
-#                  then the schematic beside the extracted core (make compare), and the
-#                  Touchstone files written and read back against that run
+#   make test      unit tests, the drawn core built and extracted, its space beside wide metal
+#                  (make wide-space), the list of what is not met or built yet (signoff/pending),
+#                  then `signoff run` whole on each configuration, then the schematic beside the
+#                  extracted core (make compare), and the Touchstone files written and read back
+#                  against that run
 #   make gds       the drawn core, build/gds/lna_core.gds
+#   make wide-space  M1.e-f and Mn.e-f on the drawn core, which the kit's KLayout deck does not report
 #   make lef       the core's LEF abstract, build/lef/lna_core.lef
 #   make s2p [RUN=build/signoff]   Touchstone files of each locked corner and state in build/s2p,
 #                  from the sp runs of the sign-off run RUN/lna
@@ -32,9 +34,9 @@ EXTRACTED := build/extracted/lna_core_cpara.spice
 LEF := build/lef/lna_core.lef
 BLOCKS := ip/lna_core.sp ip/lna_cg.sp ip/lna_cs.sp ip/lna_sf.sp ip/lna_bias.sp ip/lna_vddf.sp ip/lna_step.sp
 
-.PHONY: test unit core signoff compare wires sim bench results gds lef png crossings datasheet model-params sweeps s2p s2p-readback clean
+.PHONY: test unit core wide-space signoff compare wires sim bench results gds lef png crossings datasheet model-params sweeps s2p s2p-readback clean
 
-test: unit core signoff compare s2p-readback
+test: unit core wide-space signoff compare s2p-readback
 
 unit:
 	$(PYTHON) -m unittest discover -s tests
@@ -57,6 +59,9 @@ $(EXTRACTED): $(GDS) $(LVS_NETLIST) layout/cpara.py signoff/lna_core.toml
 	$(PYTHON) layout/cpara.py build/extracted/lna_core.spice $@
 
 core: $(GDS) $(LVS_NETLIST) $(EXTRACTED) $(LEF)
+
+wide-space: $(GDS)
+	$(PYTHON) layout/wide_space.py $(GDS)
 
 lef: $(LEF)
 

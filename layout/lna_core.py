@@ -617,7 +617,8 @@ def draw_step_rf(lay):
     gap = CG_Y[0] + STEP_CAP
     lay.box("Metal3", VGL_DOWN_X - 0.3, gap + 1.2, VGL_DOWN_X + 0.3, STUB_Y2)
     lay.box("Metal3", CL_X + STEP_CAP - 4.2, gap + 1.2, VGL_DOWN_X + 0.3, gap + 1.8)
-    lay.stack(CL_X + STEP_CAP - 4.2, gap + 0.81, CL_X + STEP_CAP - 0.2, gap + 2.3, "Metal3", "TopMetal1")
+    # its Metal5 0.24 above C_L's bottom plate, which reaches 0.6 past the cap (M5.e)
+    lay.stack(CL_X + STEP_CAP - 4.2, gap + 0.84, CL_X + STEP_CAP - 0.2, gap + 2.3, "Metal3", "TopMetal1")
     lay.box("TopMetal1", CL_X + STEP_CAP - 4.2, gap - 1, CL_X + STEP_CAP - 0.2, gap + 2.3)
 
     # VDDF down its column beside R_D1, then west to XSW's sources

@@ -49,7 +49,8 @@ not a supported state.
 ## Status
 
 The core is drawn (`layout/lna_core.py`, 640 x 420 um, 0.269 mm2) with the gain step and the
-power-down, passes the kit's DRC and LVS, and every locked row and every mode row is judged on
+power-down, passes the kit's DRC and LVS and the wide-metal spacing rules that the kit's deck
+does not report (`make wide-space`), and every locked row and every mode row is judged on
 its extracted netlist with the four inductor models at the five locked corners. The real-number
 model (`model/lna_rnm.sv`) has both modes. It is fitted to the transistors at each corner by two
 command benches, `model` (high gain) and `model_modes` (low gain, power-down and the times of
@@ -207,12 +208,14 @@ crossing.
 ## Using it
 
 - `make test`: the README's test command, which CI (`.ci/run`) calls. It runs the unit tests of
-  the measurement and extraction scripts, draws the core (`make gds`), writes the netlist that
-  LVS compares (the block files without their wire loads), extracts the core, scales its
-  wiring capacitors by the kit's cap_cpara and merges its MOS fingers by m, writes the LEF,
-  prints `signoff/pending`, and runs `signoff run` whole on each configuration in `signoff/`,
-  the three side by side, each into its own log under `build/logs/`, printed in turn. Then it
-  runs `make compare` and writes the Touchstone files and reads them back.
+  the measurement, extraction and layout-check scripts, draws the core (`make gds`), writes the
+  netlist that LVS compares (the block files without their wire loads), extracts the core,
+  scales its wiring capacitors by the kit's cap_cpara and merges its MOS fingers by m, writes
+  the LEF, checks the space beside wide metal on the drawn core (`make wide-space`: M1.e-f and
+  Mn.e-f, which the kit's KLayout deck does not report), prints `signoff/pending`, and runs
+  `signoff run` whole on each configuration in `signoff/`, the three side by side, each into its
+  own log under `build/logs/`, printed in turn. Then it runs `make compare` and writes the
+  Touchstone files and reads them back.
 - `make sim`: the function bench (supply edge, bias from the 100 uA source, then a -30 dBm
   6 GHz tone) on the extracted core at tt.
 - `make bench B=noise C=ss_hot [CONFIG=signoff/lna_schematic.toml]`: one bench at one corner.
@@ -259,7 +262,8 @@ table and datasheet figures in 1075 s, and `doc/datasheet.md` is written from it
   write into figures.
 - `layout/`: `lna_core.py` (the drawing), `lvs_netlist.py` (the LVS netlist), `cpara.py` (the
   extracted netlist that sign-off simulates: wiring scaled by cap_cpara, fingers merged),
-  `wireloads.py` (the schematic's wire loads from the extraction), `png.py`.
+  `wireloads.py` (the schematic's wire loads from the extraction), `wide_space.py` (M1.e-f and
+  Mn.e-f, space beside wide metal), `png.py`.
 - `signoff/`: `lna.toml` (every locked row on the extracted core), `lna_schematic.toml` (the same
   rows on the schematic view, plus headroom and stage-current rows),
   `lna_core.toml` (DRC, LVS and extraction of the drawn core), the locked copy
