@@ -6,7 +6,8 @@
 #                  extracted core (make compare), and the Touchstone files written and read back
 #                  against that run
 #   make gds       the drawn core, build/gds/lna_core.gds
-#   make wide-space  M1.e-f and Mn.e-f on the drawn core, which the kit's KLayout deck does not report
+#   make wide-space  space beside wide metal on the drawn core (M1.e-f, Mn.e-f), which the kit's
+#                  KLayout deck does not report
 #   make lef       the core's LEF abstract, build/lef/lna_core.lef
 #   make s2p [RUN=build/signoff]   Touchstone files of each locked corner and state in build/s2p,
 #                  from the sp runs of the sign-off run RUN/lna

@@ -445,13 +445,13 @@ All on the sp, noise and p1db benches in scratch copies with GS = 1; schematic u
   within 20 ns (4000 samples); low gain takes 10 at tt. A state with no such fit fails the bench.
 
 ## F33. Metal5 of the VGL feed too close to C_L's bottom plate
-- Seen: outside the sign-off command, commit 7a3b363's drawing breaks M5.e at (186, 94.705):
-  the VGL feed's via stack between C_L and C_T held its Metal5 4 um wide and 0.21 um from
-  C_L's bottom plate, which reaches 0.6 um past the MIM, where 0.24 um is needed beside a line
-  wider than 0.39 um. signoff's DRC, the kit's KLayout deck, had passed it.
-- Cause: the stack was placed by the plate's 0.21 um minimum space (M5.b). The deck writes
-  M1.e-f and Mn.e-f as a metal's separation from its own wide part, and KLayout 0.30.8 finds no
-  pair in that form, so the wide-line rules are never reported.
-- Fix: the stack starts 0.84 um above C_L, its Metal5 0.24 um from the plate, with the same vias.
-  `make wide-space` (`layout/wide_space.py`, in `make test`) checks M1.e-f and Mn.e-f on the
-  drawn core by edge spacing; it reports this pair on the old drawing and none on the new.
+- Seen: outside the sign-off command, commit 7a3b363's drawing broke M5.e at (186, 94.705):
+  the VGL feed's via stack between C_L and C_T held its Metal5, 4 um wide, 0.21 um from C_L's
+  bottom plate, which reaches 0.6 um past the MIM. Beside a line wider than 0.39 um, 0.24 um
+  is needed. signoff's DRC, the kit's KLayout deck, had passed it.
+- Cause: the stack sat at the plain minimum space (M5.b, 0.21 um), which holds only beside
+  narrower lines. The deck writes M1.e-f and Mn.e-f as a metal's separation from its own wide
+  part, and KLayout 0.30.8 finds no pair in that form, so those rules are never reported.
+- Fix: the stack starts 0.84 um above C_L, its Metal5 0.24 um from the plate, with the same
+  vias. `make wide-space` (`layout/wide_space.py`, in `make test`) checks M1.e-f and Mn.e-f on
+  the drawn core by edge spacing; it reports this pair on the old drawing and none on the new.
