@@ -245,8 +245,8 @@ with 237.9 mV at ff_cold_low, and the via left out of the mirror's VDD tap faile
 check of lna_core passed, and the 15 Touchstone files read back to every printed digit. That
 run, whose `make test` runs the three configurations side by side, took 1477 s on 8 cores.
 The CI run of 035356d, after the review's text mends, gave the same figures (every values.csv
-equal) in 1346 s. The CI run of a14001a, whose changes are text only, gave the same results
-table and datasheet figures in 1075 s, and `doc/datasheet.md` is written from it.
+equal) in 1346 s. The CI run of 7ab41f3 gave the same results table in 1035 s, with no
+violation from `make wide-space`, and `doc/datasheet.md` is written from it.
 
 ## Layout of the sources
 
