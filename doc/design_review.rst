@@ -321,7 +321,7 @@ Review of the model's modes and the views
 -----------------------------------------
 
 The findings R36, R37 and R42, which belong to the schematic view, the noise over mismatch and
-the model's modes, and the case 4-1 found after them. Unless a row says otherwise, "CI" is the
+the model's modes, and the cases 4-1 and 4-2 found after them. Unless a row says otherwise, "CI" is the
 CI run of commit 2d5561f (``.ci/run`` in a clean clone with an empty HOME): ``signoff run`` of
 signoff/lna.toml (extracted core), of signoff/lna_schematic.toml (schematic) and of
 signoff/lna_core.toml, then ``make compare`` and the Touchstone read-back, whose figures the
@@ -376,3 +376,9 @@ README's results table and the datasheet hold.
        wakes into low gain too early
      - none; datasheet and pending state both
      - extracted runs outside CI (commit a14001a's message)
+   * - 4-2
+     - high
+     - Metal5 of the VGL feed 0.21 um from C_L's plate broke M5.e; the kit's deck never reports
+       M1.e-f or Mn.e-f
+     - stack moved to 0.24 um (F33); make wide-space checks those rules
+     - CI run of 7ab41f3: wide_space no violation, lna_core SIGNOFF PASS

@@ -50,13 +50,13 @@ not a supported state.
 
 The core is drawn (`layout/lna_core.py`, 640 x 420 um, 0.269 mm2) with the gain step and the
 power-down, passes the kit's DRC and LVS and the wide-metal spacing rules that the kit's deck
-does not report (`make wide-space`), and every locked row and every mode row is judged on
-its extracted netlist with the four inductor models at the five locked corners. The real-number
-model (`model/lna_rnm.sv`) has both modes. It is fitted to the transistors at each corner by two
-command benches, `model` (high gain) and `model_modes` (low gain, power-down and the times of
-each change), which also compare the two. The views that a chip team integrates (below) are
-built by make. The rows still missed, and what is not built yet (the control port), are listed
-in `signoff/pending`.
+does not report (`make wide-space`, CI run of 7ab41f3), and every locked row and every mode row
+is judged on its extracted netlist with the four inductor models at the five locked corners. The
+real-number model (`model/lna_rnm.sv`) has both modes. It is fitted to the transistors at each
+corner by two command benches, `model` (high gain) and `model_modes` (low gain, power-down and
+the times of each change), which also compare the two. The views that a chip team integrates
+(below) are built by make. The rows still missed, and what is not built yet (the control port),
+are listed in `signoff/pending`.
 
 ## Views
 
